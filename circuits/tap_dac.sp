@@ -1,0 +1,28 @@
+* tap_dac: 5-bit binary tail current of unit cells, under an HBT cascode
+.subckt tap_dac C0 C1 C2 C3 C4 IOUT VBL VCAS VDD VSS
+
+* unit sources
+* the lv unit on VBL, 20 uA; bit k is 2^k units of one instance, so the
+* 15 to 16 step has a spread of about 0.2 LSB and stays positive
+xm0 d0 VBL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm1 d1 VBL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm2 d2 VBL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm3 d3 VBL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 d4 VBL VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* code switches
+* drain side, so their 14 mV drop moves only the unit's Vds; scaled with the bit
+xs0 cas C0 d0 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs1 cas C1 d1 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs2 cas C2 d2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs3 cas C3 d3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xs4 cas C4 d4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* cascode
+* holds the cells near VCAS - Vbe (0.45 to 0.55 V) while IOUT sits near 1.6 V
+xq1 IOUT VCAS cas VSS npn13G2
+
+* wires across the 31 cells, 40 um, and to the tail node, 30 um
+xcw cas VSS cparasitic c=8f
+xcwo IOUT VSS cparasitic c=6f
+.ends tap_dac

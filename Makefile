@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= typical
 
-.PHONY: setup lane test plots signoff generated clean
+.PHONY: setup lane test plots eye-plot signoff generated clean
 
 setup: $(VENV)/.done
 
@@ -36,3 +36,8 @@ clean:
 
 plots: setup
 	$(PYTHON) channel/plot_channel.py build/plots/channel
+
+# The eye at the data latch inputs, from the folder of the last lane run at CORNER
+eye-plot: setup
+	$(PYTHON) benches/plot_eye.py build/signoff/vistap.sim.lane/spec/lane/$(CORNER) \
+		--output doc/plots/eye_$(CORNER).png --run "signoff sim signoff/vistap.toml lane --corner $(CORNER)"

@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "channel"))
 import lane_codes  # noqa: E402
 import spice  # noqa: E402
 import transmitter  # noqa: E402
-from measure import MeasureError, compare, energy, eye, margins, netlist, timing  # noqa: E402
+from measure import MeasureError, compare, demux_map, energy, eye, margins, netlist, timing  # noqa: E402
 from measure.devices import max_device_voltage  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
@@ -37,22 +37,25 @@ CLOCK_EDGE = 30e-12
 CLOCK_COUPLING = 10e-12
 CLOCK_START = 0.0
 OUTPUT_LOAD = 10e-15        # logic input and wire, per output
-TX_DELAY = 1e-9
+TX_DELAY = 0.3e-9          # the channel's own 3.5 ns lets the clocks settle first
 VDD_RAMP = 0.3e-9
 
 # Lane run: PRBS7 bits sent, simulated time and the words compared
 LANE_BITS = 420
-LANE_STOP = 44.037e-9
-SETTLE = 8e-9               # bias, clock coupling and demultiplexer start-up
+# The first whole word of data reaches the outputs about 12.6 ns in, and at most one CK312
+# period later at another phase; eight more words give the 254 compared bits that the rows ask,
+# and one more CK312 period keeps them when a slower corner adds latency.
+LANE_STOP = 40.237e-9
+SETTLE = 6e-9               # words and eyes are read after this: bias, clock coupling, demultiplexer start-up
 MAX_LATENCY = 126           # below the PRBS7 period, so one alignment fits
 
 # Characterisation runs
 PULSE_BIT = 25
 PULSE_TAIL_BITS = 60
-PULSE_STOP = 8.237e-9
+PULSE_STOP = 7.537e-9
 MIN_PULSE = 5e-3
 CLOCK_CODES = (0, 16, 32, 48)
-CLOCK_STOP = 3.037e-9
+CLOCK_STOP = 2.437e-9
 TAP_START = 1.5e-9          # clock coupling settled to a few ps
 TAP_BIT = 12
 TAP_POSTCURSORS = 8
@@ -251,11 +254,18 @@ iiref 0 IREF {iref:g}
 riref IREF 0 10meg"""
 
 
+# Gear integration: with the trapezoidal rule the lane's transient rang and took about three
+# times the Newton iterations a time point. rshunt gives the dynamic CMOS nodes a defined
+# level at the operating point (1 Gohm, 2 us on a few fF).
+OPTIONS = ".options method=gear rshunt=1e9"
+
+
 def deck(corner, title, body):
     return f"""* {title} at {corner.name}
 .include "{corner.header}"
 .include "{corner.netlist}"
 .include "{CHANNEL}"
+{OPTIONS}
 {body}
 .end
 """
@@ -340,15 +350,16 @@ riref_b iref_b 0 10meg
 
 # Characterisation: sampling instant against the interpolator code
 
-CLOCK_PART = ['xbias', 'xclkin', 'xpid', 'xpie', 'xckd', 'xcke', 'xlde', 'xldo', 'xlre', 'xlro',
-              'xlee', 'xleo', 'xlee1', 'xlee2', 'xleo1', 'xleo2', 'xfbmux', 'xdiv1']
+# The data clock path with every load that CKD drives, and the edge interpolator as the clock
+# receivers' second load; the edge clock driver and the edge latches are left out.
+CLOCK_PART = ['xbias', 'xclkin', 'xpid', 'xpie', 'xckd', 'xlde', 'xldo', 'xlre', 'xlro',
+              'xlee1', 'xlee2', 'xleo1', 'xleo2', 'xfbmux', 'xdiv1']
 
 
 def clock_instants(corner):
-    """Rising CKD instants (mod 200 ps) at the data latches for CLOCK_CODES, and CKE after CKD, by code."""
+    """Rising CKD instants (mod 200 ps) at the data latches for CLOCK_CODES."""
     cm = corner.vcc - 0.12
     instants = {}
-    delays = {}
     for code in CLOCK_CODES:
         body = f"""{supplies(corner)}
 {clock_sources()}
@@ -356,12 +367,16 @@ def clock_instants(corner):
 {start_state(corner, part(CLOCK_PART).splitlines())}
 {pi_sources('PD', code, corner.vdd)}
 {pi_sources('PE', (code + 16) % 64, corner.vdd)}
-* latch inputs held at the summer's level
+* latch inputs held at the summer's level, edge latch outputs at L1
 vsep sep 0 {cm - 0.1:.4f}
 vsen sen 0 {cm - 0.2:.4f}
 vsop sop 0 {cm - 0.1:.4f}
 vson son 0 {cm - 0.2:.4f}
-.save v(ckdp) v(ckdn) v(ckep) v(cken)
+veep eep 0 {corner.vcc:.4f}
+veen een 0 {corner.vcc - 2 * L1_SWING:.4f}
+veop eop 0 {corner.vcc:.4f}
+veon eon 0 {corner.vcc - 2 * L1_SWING:.4f}
+.save v(ckdp) v(ckdn)
 .tran 2p {CLOCK_STOP:g}
 """
         path = write(corner, f"clock{code}.sp", deck(corner, f"clock path at code {code}", body))
@@ -370,19 +385,12 @@ vson son 0 {cm - 0.2:.4f}
         raw = read_raw(raw_path)
         t = raw.time
         ckd = raw.vector("v(ckdp)") - raw.vector("v(ckdn)")
-        cke = raw.vector("v(ckep)") - raw.vector("v(cken)")
         rising = timing.crossings(t, ckd, 0.0, +1)
-        rising = rising[rising > CLOCK_STOP - 4 * PERIOD]
-        edge = timing.crossings(t, cke, 0.0, +1)
-        edge = edge[edge > CLOCK_STOP - 4 * PERIOD]
-        if rising.size < 2 or edge.size < 2:
-            raise MeasureError(f"clock path at code {code}: CKD or CKE does not toggle")
-        earlier = rising[rising < edge[-1]]
-        if not earlier.size:
-            raise MeasureError(f"clock path at code {code}: no CKD edge before the last CKE edge")
+        rising = rising[rising > CLOCK_STOP - 3 * PERIOD]
+        if rising.size < 2:
+            raise MeasureError(f"clock path at code {code}: CKD does not toggle")
         instants[code] = float(rising[-1] % PERIOD)
-        delays[code] = float(edge[-1] - earlier[-1])
-    return instants, delays
+    return instants
 
 
 def sampling_instant(instants, code):
@@ -528,7 +536,7 @@ def lv_devices(corner):
     return netlist.devices(text, [lane_line()], LV_MODELS, source=f"{corner.netlist} and {LANE}")
 
 
-def lane_body(corner, codes, bits, devices, iref=IREF, analysis=None):
+def lane_body(corner, codes, bits, devices, iref=IREF, analysis=None, start=True):
     nodes = sorted({node for device in devices for node in device.terminals.values()} - {"0"})
     saves = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)", "v(xlane.ckdp)", "v(xlane.ckdn)",
              "v(xlane.ckep)", "v(xlane.cken)", "v(xlane.ck2p)", "v(xlane.ck2n)", "v(ck312)", "i(vvcc)", "i(vvdd)",
@@ -551,7 +559,7 @@ xch txp txn RXP RXN channel
 {pi_sources('PD', codes['pi_data'], corner.vdd)}
 {pi_sources('PE', codes['pi_edge'], corner.vdd)}
 {lane_line()}
-{start_state(corner, [lane_line()])}
+{start_state(corner, [lane_line()]) if start else ""}
 {loads}
 {save_lines}
 {analysis}
@@ -559,7 +567,9 @@ xch txp txn RXP RXN channel
 
 
 def run_lane(corner, codes, bits, devices):
-    body = lane_body(corner, codes, bits, devices, analysis=f".tran 5p {LANE_STOP:g}")
+    # No starting guesses: the lane's operating point converges from 0 V with rshunt, and with
+    # the guesses it needed true gmin stepping at some PI codes.
+    body = lane_body(corner, codes, bits, devices, analysis=f".tran 5p {LANE_STOP:g}", start=False)
     path = write(corner, "lane.sp", deck(corner, "lane", body))
     raw_path = corner.folder / "lane.raw"
     spice.run(path, raw_path)
@@ -567,8 +577,10 @@ def run_lane(corner, codes, bits, devices):
 
 
 def iref_off_voltage(corner, codes, bits, devices):
-    """Highest voltage on an lv device at the operating point with vcc and vdd on and IREF absent."""
-    body = lane_body(corner, codes, bits, devices, iref=0, analysis=".op")
+    """Highest voltage on an lv device at the operating point with vcc and vdd on and IREF absent.
+
+    """
+    body = lane_body(corner, codes, bits, devices, iref=0, analysis=".op", start=False)
     path = write(corner, "iref_off.sp", deck(corner, "lane with IREF absent", body))
     raw_path = corner.folder / "iref_off.raw"
     spice.run(path, raw_path)
@@ -741,7 +753,7 @@ def main():
         corner = corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
         pulse = pulse_response(corner)
-        instants, delays = clock_instants(corner)
+        instants = clock_instants(corner)
         pi_code = pick_pi_code(instants, (TX_DELAY + pulse["peak_delay"]) % PERIOD)
         dt, iir = tap_responses(corner, pulse)
         dt_code, iir_code, tau_code = pick_tap_codes(pulse, dt, iir)
@@ -750,10 +762,11 @@ def main():
 
         bits = transmitter.prbs7(LANE_BITS)
         devices = lv_devices(corner)
+        iref_off = iref_off_voltage(corner, codes, bits, devices)
         raw = run_lane(corner, codes, bits, devices)
         figures, notes = measure_lane(raw, corner, codes, bits, pulse, devices)
-        figures["lv_max_v_iref_off"], device, pair = iref_off_voltage(corner, codes, bits, devices)
-        notes.append(f"lv device with the highest voltage with IREF absent: {device} ({pair})")
+        figures["lv_max_v_iref_off"] = iref_off[0]
+        notes.append(f"lv device with the highest voltage with IREF absent: {iref_off[1]} ({iref_off[2]})")
     except MeasureError as error:
         print(f"lane: {error}".replace("=", " "), file=sys.stderr)
         return 1
@@ -771,7 +784,6 @@ def main():
         print(f"postcursor{k}_mv = {1e3 * value:.4g}")
     for code in CLOCK_CODES:
         print(f"ckd_rise_code{code}_ps = {1e12 * instants[code]:.4g}")
-        print(f"cke_after_ckd_code{code}_ps = {1e12 * delays[code]:.4g}")
     for name in ("dt", "iir", "tau", "pi_data"):
         print(f"code_{name} = {codes[name]}")
     for name, value in figures.items():

@@ -23,7 +23,7 @@ xqm4 mp mn me2 VSS npn13G2 selft=0 $ hold pair
 xqm5 me1 CKN mt VSS npn13G2 selft=0 $ clock pair
 xqm6 me2 CKP mt VSS npn13G2 selft=0 $ clock pair
 xmm mt VBN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 m={mlat} as=3.4p ad=1.9p ps=21.36u pd=10.76u $ latch tail
-xrm1 VCC mp VSS rppd w=1u l={(0.24/(mlat*100u)-70)/256.9*1u} $ 0.24 V swing
+xrm1 VCC mp VSS rppd w=1u l={1.02*(0.24/(mlat*100u)-70)/256.9*1u} $ 2% over xrm2: leaves the balanced state at power-up
 xrm2 VCC mn VSS rppd w=1u l={(0.24/(mlat*100u)-70)/256.9*1u} $ 0.24 V swing
 
 * slave, transparent while clock high

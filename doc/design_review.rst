@@ -19,7 +19,7 @@ First review
      - Termination trim switches sit near VTERM (1.4 to 2.1 V). An sg13_lv NMOS gated from vdd never conducts there and an lv PMOS is overstressed or never turns off, so TCODE does nothing.
      - high
      - sg13_hv PMOS trim switches with their well at vcc and gates at 0 or vcc from level shifters. IIR capacitors switched at their bottom plates. DAC cells under npn13G2 cascodes. No lv device above 1.32 V.
-     - The lane bench prints the highest voltage across any sg13_lv device (``lv_max_v``) at every corner it runs. The frontend deck prints the termination at a fixed code. The term bench (resistance at every code) is not built yet.
+     - The lane bench prints the highest voltage across any sg13_lv device (``lv_max_v``) at every corner it runs. The trim switches, DAC cells and IIR switches stay at or under vdd, but at typical the dynamic nodes of demux_cmos and clkdiv_cmos take their devices to about 1.48 V; that miss stands in ``signoff/pending``. The frontend deck prints the termination at a fixed code. The term bench (resistance at every code) is not built yet.
    * - 2
      - An IIR tap pair driven at CML level from the RC filter saturates, so its tail at 2 to 4 UI is a tenth of the linear filter's.
      - high
@@ -97,4 +97,4 @@ Second reading
      - The DT rule stops once settled while the IIR tap goes on adapting, so the correction k times the IIR code moves DT the wrong way.
      - medium
      - The three rules run together, the correction is applied only after all three have settled, and it is removed and the DT rule restarted whenever the IIR amplitude or time constant must move again.
-     - Not built yet (the logic). The rule is part of the logic's description in the architecture.
+     - Not built yet (the logic). The rule stands in the logic's description (Logic, section Adaptation and the data-tap correction), and the case on the pending list.

@@ -33,8 +33,10 @@ def write_ascii_raw(path, vectors):
 def corner(tmp_path):
     header = tmp_path / "header.sp"
     header.write_text("* no models\n")
+    # the project's own cells, as the netlist that signoff writes holds them
     cells = tmp_path / "cells.sp"
-    cells.write_text("* cells\n")
+    cells.write_text("\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp"))
+                               if path.name != "lane.sp"))
     return lane.Corner("typical", 1.2, 2.5, header, cells, tmp_path)
 
 
@@ -234,3 +236,13 @@ def test_edge_check_catches_a_random_edge_stream():
             words[c, 32 + column] = rng.integers(0, 2)
     violations, checked = lane.edge_check(words, np.arange(32), 0, serial)
     assert violations > checked // 5
+
+
+def test_eye_plot_refuses_a_folder_without_a_lane_run(tmp_path):
+    output = tmp_path / "eye.png"
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "plot_eye.py"), str(tmp_path), "--output", str(output)],
+                          capture_output=True, text=True, timeout=120,
+                          env=dict(os.environ, MPLCONFIGDIR=str(tmp_path / "mpl")))
+    assert done.returncode != 0
+    assert "lane.raw: missing" in done.stderr
+    assert not output.exists()

@@ -2,6 +2,7 @@
 """lane bench: the whole transistor lane carrying PRBS7 through the channel at one corner."""
 
 import os
+import re
 import resource
 import sys
 from dataclasses import dataclass
@@ -48,6 +49,7 @@ LANE_BITS = 420
 LANE_STOP = 40.237e-9
 SETTLE = 6e-9               # words and eyes are read after this: bias, clock coupling, demultiplexer start-up
 MAX_LATENCY = 126           # below the PRBS7 period, so one alignment fits
+MIN_CAPTURES = 40           # first-stage captures of a stream that its margins need
 
 # Characterisation runs
 PULSE_BIT = 25
@@ -277,6 +279,29 @@ def write(corner, name, text):
     return path
 
 
+OP_FAILURE = re.compile(r"op failed|operating point|timestep too small|no convergence", re.IGNORECASE)
+
+
+def run_deck(corner, name, title, body):
+    """Writes and runs deck NAME.sp and reads NAME.raw.
+
+    Where the operating point fails with the starting guesses, the deck runs once more without
+    them: at slow_hot the clock path's operating point failed with them and converged from 0 V.
+    """
+    raw_path = corner.folder / f"{name}.raw"
+    path = write(corner, f"{name}.sp", deck(corner, title, body))
+    try:
+        spice.run(path, raw_path)
+    except MeasureError as error:
+        guesses = [line for line in body.splitlines() if line.startswith(".nodeset")]
+        if not guesses or not OP_FAILURE.search(str(error)):
+            raise
+        plain = "\n".join(line for line in body.splitlines() if not line.startswith(".nodeset"))
+        path = write(corner, f"{name}.sp", deck(corner, f"{title}, no starting guesses", plain))
+        spice.run(path, raw_path)
+    return read_raw(raw_path)
+
+
 # Characterisation: pulse at the latch D input
 
 def pulse_response(corner):
@@ -321,10 +346,7 @@ riref_b iref_b 0 10meg
 .save v(sep) v(sen) v(sep_b) v(sen_b) v(ctp) v(ctn)
 .tran 2p {PULSE_STOP:g}
 """
-    path = write(corner, "pulse.sp", deck(corner, "pulse response", body))
-    raw_path = corner.folder / "pulse.raw"
-    spice.run(path, raw_path)
-    raw = read_raw(raw_path)
+    raw = run_deck(corner, "pulse", "pulse response", body)
     t = raw.time
     pulse = (raw.vector("v(sep)") - raw.vector("v(sen)")) - (raw.vector("v(sep_b)") - raw.vector("v(sen_b)"))
     launch = TX_DELAY + PULSE_BIT * UI
@@ -379,10 +401,7 @@ veon eon 0 {corner.vcc - 2 * L1_SWING:.4f}
 .save v(ckdp) v(ckdn)
 .tran 2p {CLOCK_STOP:g}
 """
-        path = write(corner, f"clock{code}.sp", deck(corner, f"clock path at code {code}", body))
-        raw_path = corner.folder / f"clock{code}.raw"
-        spice.run(path, raw_path)
-        raw = read_raw(raw_path)
+        raw = run_deck(corner, f"clock{code}", f"clock path at code {code}", body)
         t = raw.time
         ckd = raw.vector("v(ckdp)") - raw.vector("v(ckdn)")
         rising = timing.crossings(t, ckd, 0.0, +1)
@@ -473,10 +492,7 @@ def tap_responses(corner, pulse):
     saves = " ".join(f"v(se{p}_{name}) v(so{p}_{name})" for name, *_ in cases for p in "pn")
     lines.append(f".save {saves}")
     lines.append(f".tran 2p {stop:g}")
-    path = write(corner, "taps.sp", deck(corner, "tap responses", "\n".join(lines)))
-    raw_path = corner.folder / "taps.raw"
-    spice.run(path, raw_path)
-    raw = read_raw(raw_path)
+    raw = run_deck(corner, "taps", "tap responses", "\n".join(lines))
     t = raw.time
 
     def response(name):
@@ -687,7 +703,7 @@ def measure_lane(raw, corner, codes, bits, pulse, devices):
     captures = captures[(captures > SETTLE) & (captures < last)]
     for name, (p, n) in zip(STREAM_NAMES, STREAMS):
         stream = raw.vector(f"v(xlane.{p})") - raw.vector(f"v(xlane.{n})")
-        setup, hold = margins.capture_margins(timing.crossings(t, stream, 0.0, 0), captures)
+        setup, hold = stream_margins(name, timing.crossings(t, stream, 0.0, 0), captures)
         figures[f"capture_setup_{name}_ps"] = 1e12 * setup
         figures[f"capture_hold_{name}_ps"] = 1e12 * hold
 
@@ -714,6 +730,19 @@ def measure_lane(raw, corner, codes, bits, pulse, devices):
     notes = [f"eye worst on the {worst_parity} summer", f"lv device with the highest voltage: {device} ({pair})",
              f"alignment: data order {order_index}, offset {offset} bits"]
     return figures, notes
+
+
+def stream_margins(name, changes, captures):
+    """Setup and hold of a stream's captures, counting only captures between two of its changes.
+
+    A run of equal bits may outlast the simulation or start before the first capture.
+    """
+    changes = np.asarray(changes, dtype=float)
+    captures = np.asarray(captures, dtype=float)
+    inside = captures[(captures > changes[0]) & (captures < changes[-1])] if changes.size else captures[:0]
+    if inside.size < MIN_CAPTURES:
+        raise MeasureError(f"{name}: only {inside.size} first-stage captures lie between changes of the stream")
+    return margins.capture_margins(changes, inside)
 
 
 def edge_check(words, order, offset, serial):

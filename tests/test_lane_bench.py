@@ -246,3 +246,46 @@ def test_eye_plot_refuses_a_folder_without_a_lane_run(tmp_path):
     assert done.returncode != 0
     assert "lane.raw: missing" in done.stderr
     assert not output.exists()
+
+
+def test_run_deck_retries_without_guesses_only_when_the_operating_point_fails(corner, monkeypatch):
+    decks = []
+
+    def run(deck, raw=None):
+        text = Path(deck).read_text()
+        decks.append(text)
+        if ".nodeset" in text:
+            raise MeasureError(f"ngspice failed on {deck}: Error: Transient op failed, timestep too small")
+        write_ascii_raw(Path(raw), pulse_vectors(0.3))
+        return ""
+
+    monkeypatch.setattr(spice, "run", run)
+    raw = lane.run_deck(corner, "try", "retry case", "v1 a 0 1\n.nodeset v(a)=1\n.tran 1p 1n")
+    assert len(decks) == 2 and ".nodeset" not in decks[1]
+    assert "v(sep)" in raw
+
+    def broken(deck, raw=None):
+        raise MeasureError(f"ngspice failed on {deck}: unknown subckt: nosuchcell")
+
+    monkeypatch.setattr(spice, "run", broken)
+    with pytest.raises(MeasureError, match="unknown subckt"):
+        lane.run_deck(corner, "try", "broken case", "v1 a 0 1\n.nodeset v(a)=1\n.tran 1p 1n")
+
+
+def test_stream_margins_skip_captures_after_the_last_change():
+    # changes every 400 ps, captures 100 ps after each change, and a run of equal bits at the end
+    changes = np.arange(1, 61) * 400e-12
+    captures = np.concatenate([changes + 100e-12, [changes[-1] + 500e-12, changes[-1] + 900e-12]])
+    setup, hold = lane.stream_margins("even_data", changes, captures)
+    assert setup == pytest.approx(100e-12)
+    assert hold == pytest.approx(300e-12)
+    # the same captures 100 ps before the changes: the order of setup and hold swaps
+    setup, hold = lane.stream_margins("even_data", changes, changes[1:] - 100e-12)
+    assert (setup, hold) == (pytest.approx(300e-12), pytest.approx(100e-12))
+
+
+def test_stream_margins_refuse_a_stream_that_hardly_changes():
+    with pytest.raises(MeasureError, match="only 1 first-stage captures"):
+        lane.stream_margins("odd_edge", [1e-9, 2e-9], np.linspace(0.5e-9, 3e-9, 6))
+    with pytest.raises(MeasureError, match="only 0"):
+        lane.stream_margins("odd_edge", [], [1e-9])

@@ -52,11 +52,51 @@ gives the supplies, bias lines, signal levels and timing plan.
 
 ## Results
 
-All figures come from the schematic (no layout exists yet) at the typical corner, from the run
-named in each row. "lane run" is `signoff sim signoff/vistap.toml lane --corner typical` of
-RESULTS_DATE; the rows of the other benches come from the same command with the bench's name.
+All figures come from the schematic (no layout exists yet) at the typical corner unless a row
+says otherwise. They were printed by the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of
+the commit that added the lane bench's final run length; its `signoff run signoff/vistap.toml`),
+in the bench named in each row.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| PRBS7 errors at 10 Gb/s, pads to the 64 outputs | 0 in 288 bits | 0 in at least 254 | lane |
+| eye height at the data latch inputs | 153.6 mVppd | at least 50 | lane |
+| energy, every supply and clock buffer | 11.37 pJ/bit (44.5 mA from vcc, 2.05 mA from vdd) | at most 14 | lane |
+| edge samples against their equal neighbours | 0 wrong of 157 | | lane |
+| pulse at the latch D input: main, first post-cursor, pre-cursor | 195.7, 36.8, 10.6 mV | | lane (characterisation) |
+| codes from the temporary rule: DT, IIR, TAU, PI data | 4, 17, 6, 53 | | lane |
+| first demultiplexer stage, worst setup and hold | 62.6 ps, 34.4 ps | | lane |
+| latch clock 20-80% edges, CKD and CKE | 18.7 ps, 18.4 ps | under 25 ps | lane |
+| 64 outputs change after CK312 falls | 55 to 104 ps | | lane |
+| highest voltage on an sg13_lv device, running | 1.48 V (demux_cmos) | 1.32 V, missed | lane |
+| the same with vcc and vdd on and IREF absent | 1.20 V | 1.32 V | lane |
+| CPU time of the lane bench at one corner | 34.5 min | 15 min, missed | lane |
+| DT tap at code 31, zero, smallest step | 174.9, 0.0002, 5.59 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
+| IIR tap at code 31, zero, smallest step | 175.2, 0.0002, 5.45 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
+| IIR time constant, shortest and longest code | 0.61 UI, 5.33 UI | at most 1.0, at least 4.0 | taps |
+| IIR tail at 2, 3, 4 UI, transistors and linear filter | 13.5/13.9, 11.2/11.6, 9.3/9.6 % | | taps |
+| channel loss at 5 GHz | 16.46 dB | 16 to 17 | channel |
+| channel pulse against the inverse FFT of S21 | 0.0072 % | at most 5 | channel |
+
+| latch offset, 3 sigma over 16 mismatch samples | 7.14 mV | at most 10 | latch |
+
+The lane at the other corners, from the same CI run:
+
+| Corner | Result |
+|---|---|
+| fast_cold | 0 errors in 320 bits, eye 161.8 mVppd, 12.56 pJ/bit, sg13_lv devices up to 1.56 V, and some outputs change as late as 3.4 ps before CK312 rises. The bench stopped in its capture-margin measurement (a run of equal bits outlasted the simulation), so these figures come from its waveforms, measured again with the mended measurement. |
+| slow_hot | not run: the clock-path characterisation failed its operating point (a failed characterisation deck now runs again without starting guesses); from 0 V the whole lane's operating point fails at this corner in scratch runs |
+| slow_cold | not run: the whole lane's operating point failed (dynamic and true gmin stepping, source stepping and ngspice's transient operating point) |
+
+The taps rows hold at every corner. Their worst figures over the corners are a DT full scale of
+165.0 mVppd, an IIR full scale of 183.2 mVppd, smallest steps of 5.28 (DT) and 5.42 mVppd (IIR),
+and an IIR time constant from 0.75 to 4.36 UI; over the ten mismatch samples the smallest steps
+are 4.34 and 3.62 mVppd. The two zero-code rows (a few microvolts) failed in that CI run only
+because signoff took their small values for a wrong unit; the bench now declares them as printed.
+
+The eye at the typical corner is in `doc/plots/eye_typical.png` (lane bench at typical,
+2026-12-20, a 37 ns run of the same circuit) and the channel's loss and pulse in
+`doc/plots/channel_loss.png`.
 
 ## Lane bench
 

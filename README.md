@@ -11,12 +11,12 @@ This release is the first cut of the whole lane on transistors at the typical co
 the real-number model, termination calibration and the layout come later; `signoff/pending` lists
 everything that is not built or not met yet.
 
-    make lane        # set up (Python venv), then the whole transistor lane at the typical corner
+    make lane        # set up (Python venv), then the whole transistor lane at the typical corner (about 35 CPU minutes)
     make test        # the measurement code's tests and the generated-file check
 
 Both need the machine's tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
-the project's sign-off command. `signoff run signoff/vistap.toml` runs every bench at every corner
-and judges each row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is
+the project's sign-off command. `signoff run signoff/vistap.toml` runs the benches that the rows
+use at every corner and judges each row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `bash .ci/run` is what CI runs on a clean clone.
 
@@ -54,8 +54,8 @@ gives the supplies, bias lines, signal levels and timing plan.
 
 All figures come from the schematic (no layout exists yet) at the typical corner unless a row
 says otherwise. They were printed by the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of
-the commit that added the lane bench's final run length; its `signoff run signoff/vistap.toml`),
-in the bench named in each row.
+commit b5a3450, whose `signoff run signoff/vistap.toml` ended SIGNOFF OPEN after 48.7 minutes), in
+the bench named in each row.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -70,7 +70,7 @@ in the bench named in each row.
 | 64 outputs change after CK312 falls | 55 to 104 ps | | lane |
 | highest voltage on an sg13_lv device, running | 1.48 V (demux_cmos) | 1.32 V, missed | lane |
 | the same with vcc and vdd on and IREF absent | 1.20 V | 1.32 V | lane |
-| CPU time of the lane bench at one corner | 34.5 min | 15 min, missed | lane |
+| CPU time of the lane bench at one corner | 32.4 min | 15 min, missed | lane |
 | DT tap at code 31, zero, smallest step | 174.9, 0.0002, 5.59 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
 | IIR tap at code 31, zero, smallest step | 175.2, 0.0002, 5.45 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
 | IIR time constant, shortest and longest code | 0.61 UI, 5.33 UI | at most 1.0, at least 4.0 | taps |
@@ -84,15 +84,15 @@ The lane at the other corners, from the same CI run:
 
 | Corner | Result |
 |---|---|
-| fast_cold | 0 errors in 320 bits, eye 161.8 mVppd, 12.56 pJ/bit, sg13_lv devices up to 1.56 V, and some outputs change as late as 3.4 ps before CK312 rises. The bench stopped in its capture-margin measurement (a run of equal bits outlasted the simulation), so these figures come from its waveforms, measured again with the mended measurement. |
-| slow_hot | not run: the clock-path characterisation failed its operating point (a failed characterisation deck now runs again without starting guesses); from 0 V the whole lane's operating point fails at this corner in scratch runs |
+| fast_cold | 0 errors in 320 bits, eye 161.8 mVppd, 12.56 pJ/bit, worst first-stage setup and hold 48.4 and 50.2 ps, latch clock edges 15.4 ps, outputs change 41 to 74 ps after CK312 falls, sg13_lv devices up to 1.56 V running and 1.26 V with IREF absent, 48.2 CPU minutes |
+| slow_hot | not run: the clock-path characterisation failed its operating point (in the final CI run at PI code 16, with and without starting guesses); from 0 V the whole lane's operating point fails at this corner in scratch runs too |
 | slow_cold | not run: the whole lane's operating point failed (dynamic and true gmin stepping, source stepping and ngspice's transient operating point) |
 
 The taps rows hold at every corner. Their worst figures over the corners are a DT full scale of
 165.0 mVppd, an IIR full scale of 183.2 mVppd, smallest steps of 5.28 (DT) and 5.42 mVppd (IIR),
 and an IIR time constant from 0.75 to 4.36 UI; over the ten mismatch samples the smallest steps
-are 4.34 and 3.62 mVppd. The two zero-code rows (a few microvolts) failed in that CI run only
-because signoff took their small values for a wrong unit; the bench now declares them as printed.
+are 4.34 and 3.62 mVppd. The zero-code rows print a few microvolts,
+which the taps bench declares as printed so that signoff does not take them for a wrong unit.
 
 The eye at the typical corner is in `doc/plots/eye_typical.png` (lane bench at typical,
 2026-12-20, a 37 ns run of the same circuit) and the channel's loss and pulse in

@@ -19,6 +19,14 @@ in true gmin stepping after several minutes when the runs were stopped.
 ## Fix so far
 
 A characterisation deck whose operating point fails with the guesses now runs once more without
-them. The whole lane's operating point at the slow corners is still open: the rows of the lane at
-slow_hot and slow_cold stand in `signoff/pending`. The cause has not been found; the CTLE input
-pair is where ngspice's last attempt stopped, not a proven cause.
+them. In the next CI run that let the slow_hot clock deck at PI code 0 through, but the deck at
+code 16 failed both ways, so the lane bench still stops at slow_hot before its transient.
+
+A transient operating point with short steps (`optran 0 0 0 5p 3n 0`) converged at all four
+corners in about a minute in scratch runs, but it is not a DC solution: after 3 ns the bias lines
+(VBL charges 2 pF from 20 uA) had not settled and the clocks did not toggle. With 1 ns steps to
+200 ns it failed at typical and slow_cold ("Transient op failed, timestep too small").
+
+The operating points at the slow corners are still open: the rows of the lane at slow_hot and
+slow_cold stand in `signoff/pending`. The cause has not been found; the CTLE input pair is where
+ngspice's last attempt stopped at slow_cold, not a proven cause.

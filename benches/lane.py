@@ -286,18 +286,18 @@ def run_deck(corner, name, title, body):
     """Writes and runs deck NAME.sp and reads NAME.raw.
 
     Where the operating point fails with the starting guesses, the deck runs once more without
-    them: at slow_hot the clock path's operating point failed with them and converged from 0 V.
+    them: at slow_hot the clock path at PI code 0 failed with them and converged from 0 V.
     """
     raw_path = corner.folder / f"{name}.raw"
     path = write(corner, f"{name}.sp", deck(corner, title, body))
     try:
         spice.run(path, raw_path)
     except MeasureError as error:
-        guesses = [line for line in body.splitlines() if line.startswith(".nodeset")]
-        if not guesses or not OP_FAILURE.search(str(error)):
+        lines = body.splitlines()
+        plain = [line for line in lines if not line.startswith(".nodeset")]
+        if len(plain) == len(lines) or not OP_FAILURE.search(str(error)):
             raise
-        plain = "\n".join(line for line in body.splitlines() if not line.startswith(".nodeset"))
-        path = write(corner, f"{name}.sp", deck(corner, f"{title}, no starting guesses", plain))
+        path = write(corner, f"{name}.sp", deck(corner, f"{title}, no starting guesses", "\n".join(plain)))
         spice.run(path, raw_path)
     return read_raw(raw_path)
 
@@ -552,7 +552,7 @@ def lv_devices(corner):
     return netlist.devices(text, [lane_line()], LV_MODELS, source=f"{corner.netlist} and {LANE}")
 
 
-def lane_body(corner, codes, bits, devices, iref=IREF, analysis=None, start=True):
+def lane_body(corner, codes, bits, devices, iref=IREF, analysis=None):
     nodes = sorted({node for device in devices for node in device.terminals.values()} - {"0"})
     saves = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)", "v(xlane.ckdp)", "v(xlane.ckdn)",
              "v(xlane.ckep)", "v(xlane.cken)", "v(xlane.ck2p)", "v(xlane.ck2n)", "v(ck312)", "i(vvcc)", "i(vvdd)",
@@ -575,7 +575,6 @@ xch txp txn RXP RXN channel
 {pi_sources('PD', codes['pi_data'], corner.vdd)}
 {pi_sources('PE', codes['pi_edge'], corner.vdd)}
 {lane_line()}
-{start_state(corner, [lane_line()]) if start else ""}
 {loads}
 {save_lines}
 {analysis}
@@ -585,22 +584,14 @@ xch txp txn RXP RXN channel
 def run_lane(corner, codes, bits, devices):
     # No starting guesses: the lane's operating point converges from 0 V with rshunt, and with
     # the guesses it needed true gmin stepping at some PI codes.
-    body = lane_body(corner, codes, bits, devices, analysis=f".tran 5p {LANE_STOP:g}", start=False)
-    path = write(corner, "lane.sp", deck(corner, "lane", body))
-    raw_path = corner.folder / "lane.raw"
-    spice.run(path, raw_path)
-    return read_raw(raw_path)
+    body = lane_body(corner, codes, bits, devices, analysis=f".tran 5p {LANE_STOP:g}")
+    return run_deck(corner, "lane", "lane", body)
 
 
 def iref_off_voltage(corner, codes, bits, devices):
-    """Highest voltage on an lv device at the operating point with vcc and vdd on and IREF absent.
-
-    """
-    body = lane_body(corner, codes, bits, devices, iref=0, analysis=".op", start=False)
-    path = write(corner, "iref_off.sp", deck(corner, "lane with IREF absent", body))
-    raw_path = corner.folder / "iref_off.raw"
-    spice.run(path, raw_path)
-    return max_device_voltage(read_raw(raw_path), devices)
+    """Highest voltage on an lv device at the operating point with vcc and vdd on and IREF absent."""
+    body = lane_body(corner, codes, bits, devices, iref=0, analysis=".op")
+    return max_device_voltage(run_deck(corner, "iref_off", "lane with IREF absent", body), devices)
 
 
 def output_words(raw, vdd):

@@ -61,8 +61,8 @@ def test_ground_terminal_is_zero(raw):
     assert max_device_voltage(raw, [mos("xm1", "0", "0", "a", "0")]) == pytest.approx((1.0, "xm1", "d-s"))
 
 
-def test_hierarchy_case_against_its_vectors():
-    raw = read_raw(CASES / "hier.raw")
+def test_hierarchy_case_against_its_vectors(measure_raws):
+    raw = read_raw(measure_raws / "hier.raw")
     top = [line for line in (CASES / "hier.sp").read_text().splitlines()
            if line.lower().startswith(("x", ".global"))]
     found = devices((CASES / "hier_cells.sp").read_text(), top, ["sg13_lv_nmos", "sg13_lv_pmos"])

@@ -30,8 +30,8 @@ def test_supply_voltage_waveform():
     assert energy == pytest.approx(1.0)
 
 
-def test_ngspice_source_current_sign():
-    raw = read_raw(CASES / "rc.raw")
+def test_ngspice_source_current_sign(measure_raws):
+    raw = read_raw(measure_raws / "rc.raw")
     t = raw.time
     current = raw.vector("i(vin)")
 

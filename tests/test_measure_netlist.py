@@ -27,7 +27,7 @@ def top_lines():
             if line.lower().startswith(("x", ".global"))]
 
 
-def test_hierarchy_as_ngspice_names_it():
+def test_hierarchy_as_ngspice_names_it(measure_raws):
     found = devices((CASES / "hier_cells.sp").read_text(), top_lines(), MOS)
     assert [(device.path, device.model, device.terminals) for device in found] == [
         ("xlane.xdmx3.xm4", "sg13_lv_nmos", {"d": "xlane.xdmx3.n7", "g": "in", "s": "0", "b": "0"}),
@@ -37,7 +37,7 @@ def test_hierarchy_as_ngspice_names_it():
     ]
 
     # every node is a vector of the raw file that ngspice wrote for the same deck
-    raw = read_raw(CASES / "hier.raw")
+    raw = read_raw(measure_raws / "hier.raw")
     for device in found:
         for node in device.terminals.values():
             assert node == "0" or f"v({node})" in raw

@@ -22,8 +22,8 @@ def rc_step(t):
     return 0.5 * np.where(x < ramp, during, after)
 
 
-def copy_with(tmp_path, name, old, new):
-    data = (CASES / name).read_bytes()
+def copy_with(folder, tmp_path, name, old, new):
+    data = (folder / name).read_bytes()
     assert old in data
     path = tmp_path / name
     path.write_bytes(data.replace(old, new, 1))
@@ -33,8 +33,8 @@ def copy_with(tmp_path, name, old, new):
 # known answers
 
 @pytest.mark.parametrize("name", RAW_FILES)
-def test_transient_is_last_plot(name):
-    raw = read_raw(CASES / name)
+def test_transient_is_last_plot(name, measure_raws):
+    raw = read_raw(measure_raws / name)
     assert raw.plotname == "Transient Analysis"
     assert raw.title == "rc low-pass with a resistive load for the raw file reader"
     assert raw.names == ["time", "v(in)", "v(out)", "i(vin)"]
@@ -46,8 +46,8 @@ def test_transient_is_last_plot(name):
 
 
 @pytest.mark.parametrize("name", RAW_FILES)
-def test_operating_point_by_name(name):
-    raw = read_raw(CASES / name, "operating point")
+def test_operating_point_by_name(name, measure_raws):
+    raw = read_raw(measure_raws / name, "operating point")
     assert raw.points == 1
     assert raw.vector("v(out)")[0] == pytest.approx(0.25)
 
@@ -56,8 +56,8 @@ def test_operating_point_by_name(name):
 
 
 @pytest.mark.parametrize("name", RAW_FILES)
-def test_ac_plot(name):
-    raw = read_raw(CASES / name, "AC Analysis")
+def test_ac_plot(name, measure_raws):
+    raw = read_raw(measure_raws / name, "AC Analysis")
     f = raw.frequency
     assert f[0] == pytest.approx(1e6) and f[-1] == pytest.approx(1e10)
     expected = 0.5 / (1 + 2j * np.pi * f * 0.5e-9)
@@ -66,14 +66,14 @@ def test_ac_plot(name):
         raw.time
 
 
-def test_binary_and_ascii_agree():
-    binary = read_raw(CASES / "rc.raw")
-    text = read_raw(CASES / "rc_ascii.raw")
+def test_binary_and_ascii_agree(measure_raws):
+    binary = read_raw(measure_raws / "rc.raw")
+    text = read_raw(measure_raws / "rc_ascii.raw")
     for name in binary.names:
         assert np.allclose(binary.vector(name), text.vector(name), rtol=1e-12, atol=0)
 
 
-def test_fresh_ngspice_run(tmp_path):
+def test_fresh_ngspice_run(tmp_path, measure_raws):
     ngspice = shutil.which("ngspice")
     if ngspice is None:
         pytest.fail("ngspice is not installed")
@@ -87,15 +87,15 @@ def test_fresh_ngspice_run(tmp_path):
         subprocess.run([ngspice, "-b", "-r", name, "rc.sp"], cwd=tmp_path, env=environment,
                        check=True, capture_output=True)
         fresh = read_raw(tmp_path / name)
-        committed = read_raw(CASES / "rc.raw")
-        assert fresh.names == committed.names
-        assert np.allclose(fresh.vector("v(out)"), committed.vector("v(out)"), rtol=1e-9, atol=1e-12)
+        reference = read_raw(measure_raws / "rc.raw")
+        assert fresh.names == reference.names
+        assert np.allclose(fresh.vector("v(out)"), reference.vector("v(out)"), rtol=1e-9, atol=1e-12)
 
 
 # missing or garbled input
 
-def test_missing_vector_names_near_ones():
-    raw = read_raw(CASES / "rc.raw")
+def test_missing_vector_names_near_ones(measure_raws):
+    raw = read_raw(measure_raws / "rc.raw")
     with pytest.raises(MeasureError, match=r"no vector 'v\(ou\)'.*v\(out\)"):
         raw.vector("v(ou)")
 
@@ -109,23 +109,23 @@ def test_missing_and_empty_file(tmp_path):
 
 
 @pytest.mark.parametrize("name", RAW_FILES)
-def test_truncated_data(tmp_path, name):
+def test_truncated_data(tmp_path, name, measure_raws):
     path = tmp_path / name
-    path.write_bytes((CASES / name).read_bytes()[:-100])
+    path.write_bytes((measure_raws / name).read_bytes()[:-100])
     with pytest.raises(MeasureError, match="truncated"):
         read_raw(path)
 
 
 @pytest.mark.parametrize("name", RAW_FILES)
-def test_point_count_mismatch(tmp_path, name):
-    path = copy_with(tmp_path, name, b"No. Points: 180 ", b"No. Points: 179 ")
+def test_point_count_mismatch(tmp_path, name, measure_raws):
+    path = copy_with(measure_raws, tmp_path, name, b"No. Points: 180 ", b"No. Points: 179 ")
     with pytest.raises(MeasureError, match="179 points"):
         read_raw(path)
 
 
 @pytest.mark.parametrize("name", RAW_FILES)
-def test_killed_run_announces_no_points(tmp_path, name):
-    path = copy_with(tmp_path, name, b"No. Points: 180 ", b"No. Points: 0   ")
+def test_killed_run_announces_no_points(tmp_path, name, measure_raws):
+    path = copy_with(measure_raws, tmp_path, name, b"No. Points: 180 ", b"No. Points: 0   ")
     with pytest.raises(MeasureError, match="no points"):
         read_raw(path)
 
@@ -140,20 +140,20 @@ def test_killed_run_announces_no_points(tmp_path, name):
         (b"Plotname: Transient", b"Plotnam Transient", "does not parse"),
     ],
 )
-def test_garbled_header(tmp_path, old, new, message):
-    path = copy_with(tmp_path, "rc.raw", old, new)
+def test_garbled_header(tmp_path, old, new, message, measure_raws):
+    path = copy_with(measure_raws, tmp_path, "rc.raw", old, new)
     with pytest.raises(MeasureError, match=message):
         read_raw(path)
 
 
-def test_garbled_ascii_value(tmp_path):
-    path = copy_with(tmp_path, "rc_ascii.raw", b"\t5.000000000000000e-01\n", b"\t5.0000x0e-01\n")
+def test_garbled_ascii_value(tmp_path, measure_raws):
+    path = copy_with(measure_raws, tmp_path, "rc_ascii.raw", b"\t5.000000000000000e-01\n", b"\t5.0000x0e-01\n")
     with pytest.raises(MeasureError, match="garbled"):
         read_raw(path, "operating point")
 
 
-def test_nan_in_vector(tmp_path):
-    data = bytearray((CASES / "rc.raw").read_bytes())
+def test_nan_in_vector(tmp_path, measure_raws):
+    data = bytearray((measure_raws / "rc.raw").read_bytes())
     start = data.rindex(b"Binary:\n") + len(b"Binary:\n")
     value = start + (10 * 4 + 2) * 8
     data[value:value + 8] = np.array([np.nan]).tobytes()
@@ -165,8 +165,8 @@ def test_nan_in_vector(tmp_path):
         raw.vector("v(out)")
 
 
-def test_unknown_plot_and_frequency_of_transient():
+def test_unknown_plot_and_frequency_of_transient(measure_raws):
     with pytest.raises(MeasureError, match="no plot named 'noise'"):
-        read_raw(CASES / "rc.raw", "noise")
+        read_raw(measure_raws / "rc.raw", "noise")
     with pytest.raises(MeasureError, match="no frequency"):
-        read_raw(CASES / "rc.raw").frequency
+        read_raw(measure_raws / "rc.raw").frequency

@@ -1,8 +1,8 @@
 # Measurement test cases
 
-The raw files here are written by `make_raw.sh` with ngspice 45 and are committed with the decks that made them. hier.sp loads the kit's typical MOS and resistor models from `$PDK_ROOT`, which ngspice expands in the `.lib` path.
+The tests' raw files are not committed: the test session runs `make_raw.sh OUTDIR` once with ngspice 45 and the decks here, and reads them from that folder. hier.sp loads the kit's typical MOS and resistor models from `$PDK_ROOT`, which ngspice expands in the `.lib` path.
 
-| File | Deck | Contents |
+| Raw file | Deck | Contents |
 |---|---|---|
 | rc.raw | rc.sp | binary: operating point, transient and .ac of an RC low-pass loaded by 1 kohm |
 | rc_ascii.raw | rc.sp | the same plots in ASCII (`SPICE_ASCIIRAWFILE=1`) |

@@ -12,6 +12,8 @@
 * settles to 0.08 V (peak to peak) after a long run, never of the wrong sign.
 * The 0.75 V level keeps the input pair on at slow_cold, where 0.6 V left the
 * clock's output stuck low.
+* The output stage takes its input from the smallest inverter, because with fast
+* edges on its gates OUT overshot the rails by about 40 mV at fast_cold.
 
 * level shift
 xrtp INP xp VSS rppd w=0.5u l={(15k*(vin/0.75-1)-140)/507.8*1u} $ upper leg, divides to 0.75 V
@@ -30,9 +32,9 @@ xm3 d1 d1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u
 xm4 y d1 VDD VDD sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u $ mirror
 
 * output buffer
-xm5 z y VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small, keeps y light
-xm6 z y VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u $ pull-up
-xm7 OUT z VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a demux_cmos input or two clkdiv_cmos flip-flops, and 50 um
+xm5 z y VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u $ smallest: keeps y light and the output stage's input edges slow
+xm6 z y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pull-up
+xm7 OUT z VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ a demux_cmos input or the clock inputs of clkdiv_cmos, and 50 um
 xm8 OUT z VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 as=0.544p ad=0.544p ps=3.88u pd=3.88u $ pull-up
 xw OUT VSS cparasitic c=10f $ 50 um route
 

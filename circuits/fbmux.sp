@@ -18,8 +18,4 @@ xqb2 YP BN eb VSS npn13G2
 xqs1 ea SELP es VSS npn13G2
 xqs2 eb SELN es VSS npn13G2
 xmt es VBN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=10 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-
-* wire to iir_driver, 50 um
-xcwp YP VSS cparasitic c=10f
-xcwn YN VSS cparasitic c=10f
 .ends fbmux

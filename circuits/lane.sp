@@ -15,18 +15,16 @@ xpadn RXN rxnc VCC VSS pad_esd
 xterm rxpc rxnc vterm TC0 TC1 TC2 TC3 TC4 VCC VDD VSS term
 xbias IREF vbn vbl vcas vterm VCC VDD VSS bias
 
-* CTLE and the two summers
+* CTLE, and the two summers with their taps
 xctle rxpc rxnc ctp ctn vbn VCC VSS ctle
-xsume ctp ctn rop ron iirp iirn sep sen itape vbn VCC VSS summer
-xsumo ctp ctn rep ren iirp iirn sop son itapo vbn VCC VSS summer
-xdte DTC0 DTC1 DTC2 DTC3 DTC4 itape vbl vcas VDD VSS tap_dac
-xdto DTC0 DTC1 DTC2 DTC3 DTC4 itapo vbl vcas VDD VSS tap_dac
+xdfe ctp ctn dep den dop don rep ren rop ron ckdp ckdn sep sen sop son
++ DTC0 DTC1 DTC2 DTC3 DTC4 IIRC0 IIRC1 IIRC2 IIRC3 IIRC4 TAUC0 TAUC1 TAUC2 vbn vbl vcas VCC VDD VSS dfe
 
-* IIR tap
-xfbmux dep den dop don ckdp ckdn fbp fbn vbn VCC VSS fbmux
-xiird fbp fbn drvp drvn itaili VCC VSS iir_driver
-xiirdac IIRC0 IIRC1 IIRC2 IIRC3 IIRC4 itaili vbl vcas VDD VSS tap_dac
-xiirf drvp drvn iirp iirn TAUC0 TAUC1 TAUC2 vbn VCC VDD VSS iir_filter
+* summer outputs to latches D and E, 60 um
+xcwsep sep VSS cparasitic c=12f
+xcwsen sen VSS cparasitic c=12f
+xcwsop sop VSS cparasitic c=12f
+xcwson son VSS cparasitic c=12f
 
 * data latches: D even samples on the rising edge of CKD, D odd on the falling edge
 xlde sep sen ckdn ckdp dep den vbn VCC VSS latch
@@ -50,8 +48,8 @@ xckd pdp pdn ckdp ckdn vbn VCC VSS clkdrv stage=4 size=9 wire=300
 xcke pep pen ckep cken vbn VCC VSS clkdrv stage=2 size=3 wire=100
 
 * dividers
-xdiv1 ckdp ckdn ck2p ck2n vbn VCC VSS div2_cml
-xdiv2 ck2n ck2p ck4p ck4n vbn VCC VSS div2_cml mlat=1 mpre=1 mbuf=2 mef=4 lwire=400u
+xdiv1 ckdp ckdn ck2p ck2n vbn VCC VSS div2_cml master=1 slave=5 rdelay=1.2k cdelay=35f gain1=5 gain2=5 gain3=5 buffer=10 follower=6 sink=3 kick=4 ckick=60f lwire=200u
+xdiv2 ck2n ck2p ck4p ck4n vbn VCC VSS div2_cml lwire=400u
 
 * CML 1:4 of the four streams: even data, odd data, even edge, odd edge
 xdm0a rep ren ck2p ck2n s0a0p s0a0n s0a1p s0a1n vbn VCC VSS demux_cml itail=200u
@@ -91,22 +89,22 @@ xcc33 s3c3p s3c3n d33 vbn VCC VDD VSS cml2cmos
 xccck ck4p ck4n ck4c vbn VCC VDD VSS cml2cmos vin=1.5
 
 * CMOS 1:4 and the word clock
-xcdiv ck4c ph0 ph1 ph2 ph3 CK312 VDD VSS clkdiv_cmos
-xdc00 d00 ph0 ph1 ph2 ph3 Q0 Q1 Q2 Q3 VDD VSS demux_cmos
-xdc01 d01 ph0 ph1 ph2 ph3 Q4 Q5 Q6 Q7 VDD VSS demux_cmos
-xdc02 d02 ph0 ph1 ph2 ph3 Q8 Q9 Q10 Q11 VDD VSS demux_cmos
-xdc03 d03 ph0 ph1 ph2 ph3 Q12 Q13 Q14 Q15 VDD VSS demux_cmos
-xdc10 d10 ph0 ph1 ph2 ph3 Q16 Q17 Q18 Q19 VDD VSS demux_cmos
-xdc11 d11 ph0 ph1 ph2 ph3 Q20 Q21 Q22 Q23 VDD VSS demux_cmos
-xdc12 d12 ph0 ph1 ph2 ph3 Q24 Q25 Q26 Q27 VDD VSS demux_cmos
-xdc13 d13 ph0 ph1 ph2 ph3 Q28 Q29 Q30 Q31 VDD VSS demux_cmos
-xdc20 d20 ph0 ph1 ph2 ph3 Q32 Q33 Q34 Q35 VDD VSS demux_cmos
-xdc21 d21 ph0 ph1 ph2 ph3 Q36 Q37 Q38 Q39 VDD VSS demux_cmos
-xdc22 d22 ph0 ph1 ph2 ph3 Q40 Q41 Q42 Q43 VDD VSS demux_cmos
-xdc23 d23 ph0 ph1 ph2 ph3 Q44 Q45 Q46 Q47 VDD VSS demux_cmos
-xdc30 d30 ph0 ph1 ph2 ph3 Q48 Q49 Q50 Q51 VDD VSS demux_cmos
-xdc31 d31 ph0 ph1 ph2 ph3 Q52 Q53 Q54 Q55 VDD VSS demux_cmos
-xdc32 d32 ph0 ph1 ph2 ph3 Q56 Q57 Q58 Q59 VDD VSS demux_cmos
-xdc33 d33 ph0 ph1 ph2 ph3 Q60 Q61 Q62 Q63 VDD VSS demux_cmos
+xcdiv ck4c ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n CK312 VDD VSS clkdiv_cmos
+xdc00 d00 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q0 Q1 Q2 Q3 VDD VSS demux_cmos
+xdc01 d01 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q4 Q5 Q6 Q7 VDD VSS demux_cmos
+xdc02 d02 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q8 Q9 Q10 Q11 VDD VSS demux_cmos
+xdc03 d03 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q12 Q13 Q14 Q15 VDD VSS demux_cmos
+xdc10 d10 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q16 Q17 Q18 Q19 VDD VSS demux_cmos
+xdc11 d11 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q20 Q21 Q22 Q23 VDD VSS demux_cmos
+xdc12 d12 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q24 Q25 Q26 Q27 VDD VSS demux_cmos
+xdc13 d13 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q28 Q29 Q30 Q31 VDD VSS demux_cmos
+xdc20 d20 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q32 Q33 Q34 Q35 VDD VSS demux_cmos
+xdc21 d21 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q36 Q37 Q38 Q39 VDD VSS demux_cmos
+xdc22 d22 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q40 Q41 Q42 Q43 VDD VSS demux_cmos
+xdc23 d23 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q44 Q45 Q46 Q47 VDD VSS demux_cmos
+xdc30 d30 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q48 Q49 Q50 Q51 VDD VSS demux_cmos
+xdc31 d31 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q52 Q53 Q54 Q55 VDD VSS demux_cmos
+xdc32 d32 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q56 Q57 Q58 Q59 VDD VSS demux_cmos
+xdc33 d33 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n Q60 Q61 Q62 Q63 VDD VSS demux_cmos
 
 .ends lane

@@ -15,10 +15,24 @@ xre1 e1 em VSS rppd w=8u l=2.8u
 xre2 e2 em VSS rppd w=8u l=2.8u
 xmm em VBN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=14 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* DT input level shift
+* The latch R output reaches VCC, and with the summer output 0.4 V below VCC the tap pair's
+* base-collector junction would be forward biased that far. A 6.2 and 93.8 kohm divider to VSS
+* lowers the bases by about 6% (0.13 to 0.16 V over the corners). A ratio of rppd is used
+* because a resistor over a mirrored current moved too far with the sheet and the mirror.
+* The 100 fF across the upper resistor passes the edges. The pair is fully switched well before
+* the divider's slow remainder settles, and that remainder does not show at the output.
+xrsp DTP dtbp VSS rppd w=0.5u l=11.65u
+xrsn DTN dtbn VSS rppd w=0.5u l=11.65u
+xcsp DTP dtbp cap_cmim w=8.2u l=8.2u
+xcsn DTN dtbn cap_cmim w=8.2u l=8.2u
+xrgp dtbp VSS VSS rppd w=0.5u l=180.1u
+xrgn dtbn VSS VSS rppd w=0.5u l=180.1u
+
 * DT tap pair, tail from tap_dac at ITAP
 * L1 drive switches it fully, so the tap is the DAC current alone
-xq3 OUTP DTP ITAP VSS npn13G2
-xq4 OUTN DTN ITAP VSS npn13G2
+xq3 OUTP dtbp ITAP VSS npn13G2
+xq4 OUTN dtbn ITAP VSS npn13G2
 
 * IIR tap pair
 * 600 ohm between the emitters and 0.6 mA a side keep the pair linear over the
@@ -29,12 +43,15 @@ xrei e5 e6 VSS rppd w=1u l=2.05u
 xmi5 e5 VBN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 xmi6 e6 VBN VSS VSS sg13_hv_nmos w=10u l=0.5u ng=2 m=6 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* The IIR pair's emitters sit two Vbe below the filter, which is near VCC, so its Vce would
-* reach 1.8 to 2 V on its own. Cascodes with their bases on VCC hold it near 1 V.
-xq7 OUTP VCC c5 VSS npn13G2
-xq8 OUTN VCC c6 VSS npn13G2
+* cascode base line, the same ratio below VCC (0.16 to 0.18 V with the base current)
+xrcb VCC vcb VSS rppd w=0.5u l=11.65u
+xrcg vcb VSS VSS rppd w=0.5u l=180.1u
+xccb VCC vcb cap_cmim w=12u l=12u
 
-* wire to latch D and latch E, 60 um
-xcwp OUTP VSS cparasitic c=12f
-xcwn OUTN VSS cparasitic c=12f
+* IIR cascodes
+* The IIR pair's emitters sit two Vbe below the filter, which is near VCC, so its Vce would
+* reach 1.8 to 2 V on its own. Cascodes hold it near 0.9 V. Their bases sit below VCC for
+* the same reason as the DT bases.
+xq7 OUTP vcb c5 VSS npn13G2
+xq8 OUTN vcb c6 VSS npn13G2
 .ends summer

@@ -18,11 +18,21 @@ xs2 cas C2 d2 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=4 as=0.34p ad=0.34p ps=2.68u 
 xs3 cas C3 d3 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=8 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xs4 cas C4 d4 VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=16 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* cell bleeds
+* About 1 uA from VDD into each cell node keeps it at a level with IREF absent. With the bit
+* on it comes off that bit's weight, so every code step stays within 2 uA of its 20 uA.
+xb0 d0 VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xb1 d1 VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xb2 d2 VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xb3 d3 VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xb4 d4 VSS VDD VDD sg13_lv_pmos w=0.15u l=5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
 * cascode
-* holds the cells near VCAS - Vbe (0.45 to 0.55 V) while IOUT sits near 1.6 V
+* holds the cells near VCAS - Vbe (0.45 to 0.6 V) while IOUT sits near 1.3 to 1.9 V
 xq1 IOUT VCAS cas VSS npn13G2
 
-* wires across the 31 cells, 40 um, and to the tail node, 30 um
-xcw cas VSS cparasitic c=8f
-xcwo IOUT VSS cparasitic c=6f
+* cascode bleed
+* 1 to 3 uA at every code holds the cascode and IOUT at code 0. It passes the tap pair,
+* so it leaves about 0.3 mVppd per uA at the summer output at code 0.
+xbc cas VDD VSS VSS sg13_lv_nmos w=0.15u l=10u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends tap_dac

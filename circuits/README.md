@@ -1,6 +1,6 @@
 # Circuit conventions
 
-Every block is one hand-written SPICE subcircuit in this folder, named after its file (`latch.sp` holds `.subckt latch`). Blocks are leaves: none instantiates another of our blocks, and the lane top `lane.sp` holds instances only. Devices are the kit's alone: npn13G2, sg13_lv_nmos and sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, rppd, cap_cmim, cparasitic, diodevdd_2kv and diodevss_2kv. Each size has its reason in a short comment beside the device.
+Every block is one hand-written SPICE subcircuit in this folder, named after its file (`latch.sp` holds `.subckt latch`). Blocks are leaves: none instantiates another of our blocks. Two levels sit above them and hold instances only: `dfe.sp`, the block that will be drawn (both summers, the three tap_dac, fbmux, iir_driver and iir_filter, with the estimated wire loads of the nets between them), and the lane top `lane.sp`, which also carries the wire loads from the dfe's pins to the latches. Decks `.include` both levels, because the sign-off netlist holds only the leaves. Devices are the kit's alone: npn13G2, sg13_lv_nmos and sg13_lv_pmos, sg13_hv_nmos and sg13_hv_pmos, rppd, cap_cmim, cparasitic, diodevdd_2kv and diodevss_2kv. Each size has its reason in a short comment beside the device.
 
 ## Supplies and ports
 
@@ -12,9 +12,11 @@ Every block is one hand-written SPICE subcircuit in this folder, named after its
 
 Ports come in the order: signal inputs, signal outputs, codes, bias lines, then the supplies the block uses in the order VCC VDD VSS. Differential signals are pairs `xP xN`. Code bits are CMOS levels (0 or VDD), LSB first (`C0 C1 ...`). Decks feed supplies as `{vcc}` and `{vdd}`.
 
-Every MOS instance gives `as ad ps pd` (source and drain junctions), with w, l and ng. PMOS bulk is VDD for sg13_lv and the well net named in the block for sg13_hv. Long nets carry their estimated wire load as `cparasitic` with a comment giving the assumed length.
+Every MOS instance gives `as ad ps pd` (source and drain junctions), with w, l and ng. PMOS bulk is VDD for sg13_lv and the well net named in the block for sg13_hv. Long nets carry their estimated wire load as `cparasitic` with a comment giving the assumed length. The dfe's children hold none: its nets' loads live in `dfe.sp` and `lane.sp`, so that the drawn block's schematic holds nothing that its layout lacks.
 
-No sg13_lv device may see more than 1.32 V across any two of its terminals at any corner, with the lane running or with vcc on and IREF absent. Tails whose node can rise above that with their current off are sg13_hv NMOS.
+No sg13_lv device may see more than 1.32 V across any two of its terminals at any corner: with the lane running, with vcc on and IREF absent, and during power-up (vcc ramped in 10 us with vdd on, and vdd ramped with vcc on). Tails whose node can rise above that with their current off are sg13_hv NMOS, and a switch that sits between vcc-fed nodes is sg13_hv behind a level shifter. The power_up bench checks all three states.
+
+An idle interpolator side and an off DAC cell keep a DC path, a bleed of 1 to 3 uA, so that no node of the CML part needs `rshunt` to find its level. The CMOS demultiplexer's storage nodes stay dynamic. The HBTs of the clock path and the CML demultiplexer (pi, clkdrv, div2_cml, demux_cml) run without self-heating (`selft=0`). Their temperature only moves clock and capture timing by a fraction of a picosecond, and their thermal nodes stopped the lane's start on a NaN or its transient on too small a step. The data path up to the latches keeps it.
 
 ## Bias lines
 

@@ -18,3 +18,17 @@ The driver now has three gain stages and the followers, with the latch clock swi
 | fast_cold | 14.3 | 13.5 |
 
 from `signoff sim signoff/vistap.toml pi --corner <corner>`, differential 20-80% at code 0 with capacitors for the latch clock pins (11 fF a pin). The slow_hot margin is 1.5 ps.
+
+## Real latch loads
+
+The pi deck now loads the drivers with the real latches (11 on the data clock, 2 on the edge clock) instead of 11 fF capacitors, and clkin rounds its outputs with 240 fF instead of 200 fF. The real clock pins load the drivers less than the capacitors did, and the edges are faster at every corner:
+
+| Corner | Data clock edge (ps) | Edge clock edge (ps) | Data clock swing (mVppd) |
+|---|---|---|---|
+| typical | 16.9 | 16.4 | 304 |
+| slow_hot | 21.9 | 21.7 | 315 |
+| slow_cold | 18.4 | 17.9 | 325 |
+| fast_cold | 13.1 | 12.9 | 294 |
+
+from `signoff sim build/scratch/clock/clock.toml pi --corner <corner> --samples 0` (signoff/vistap.toml with the operating-point check as `post`), differential 20-80% at code 0. The slow_hot margin is now 3.1 ps.
+

@@ -8,6 +8,12 @@ The first pi deck loaded each clock driver with a real latch. Across the 64 code
 
 ## Fix
 
-The pi deck stands in for the latch clock pins with capacitors, 11 fF a pin, from the charge that one latch clock pin takes over an edge (9 fF). The latch deck has no nodeset; its 16 mismatch samples and the four corners converge.
+The latch deck has no nodeset; its 16 mismatch samples and the four corners converge.
 
-The lane will hold ten latches and the demultiplexer latches at its operating point, so it may meet the same failures.
+The pi deck first stood in for the latch clock pins with capacitors (11 fF a pin). It now carries the real loads, 11 latches on the data clock and 2 on the edge clock, wired as in the lane. Each latch's data is held at a fixed sign: the data and edge latches take a summer stand-in of +-50 mV a side through 150 ohm at vcc - 0.25 V, and the retiming latches and the three stand-ins for the fbmux and divider clock pairs take the outputs of the latches before them. A latch whose track pair is fully steered has one state even while its clock sits balanced, which it does at the operating point because the bench clocks start at zero. All 64 operating points of the deck and those of both boundary runs now converge at the four corners, each after dynamic gmin stepping, in `signoff sim build/scratch/clock/clock.toml pi --corner C --samples 0` (signoff/vistap.toml with the operating-point check as `post`, which passed at every corner).
+
+The real loads cost CPU time: the deck took 10.6 to 11.5 CPU minutes at each corner, against 2.9 at typical with the capacitors. Nearly all of it went to the 64 transients of 1 ns at a 2 ps step, and the operating points took about 2 s each. The deck now steps the code in one transient from a single operating point at code 0 (see the note on the stepped interpolator bench), which converges under KLU at the four corners with the same fixed-sign latch data.
+
+## What is left
+
+The lane holds ten latches and the demultiplexer latches at its operating point with balanced data, so it may still meet the same failures.

@@ -7,6 +7,12 @@ vref vref 0 {vcc}
 iref vref vbn 100u
 xmref vbn vbn 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
+* bias reference for the operating-point check, on supplies of its own
+vccr vccr 0 {vcc}
+vddr vddr 0 {vdd}
+iirefr 0 irefr 100u
+xbiasref irefr vbnr vblr vcasr vtermr vccr vddr 0 bias
+
 * data clock CKD at the latch clock level, 30 ps edges, behind 50 ohm and the other latch clocks
 vckp ckdp0 vcc pulse(-1.09 -0.85 185p 30p 30p 70p 200p)
 vckn ckdn0 vcc pulse(-0.85 -1.09 185p 30p 30p 70p 200p)
@@ -46,8 +52,8 @@ cs3p d3p 0 10f
 cs3n d3n 0 10f
 
 * dividers; the second toggles on the falling edge of CK2
-xdiv1 ckdp ckdn ck2p ck2n vbn vcc 0 div2_cml mlat=1 mpre=1 mbuf=4 mef=10 lwire=200u
-xdiv2 ck2n ck2p ck4p ck4n vbn vcc 0 div2_cml mlat=1 mpre=1 mbuf=2 mef=4 lwire=400u
+xdiv1 ckdp ckdn ck2p ck2n vbn vcc 0 div2_cml master=1 slave=5 rdelay=1.2k cdelay=35f gain1=5 gain2=5 gain3=5 buffer=10 follower=6 sink=3 kick=4 ckick=60f lwire=200u
+xdiv2 ck2n ck2p ck4p ck4n vbn vcc 0 div2_cml lwire=400u
 
 * CML 1:4 of each stream
 xa0 d0p d0n ck2p ck2n a00p a00n a01p a01n vbn vcc 0 demux_cml itail=200u
@@ -83,23 +89,23 @@ xl33 c33p c33n m33 vbn vcc vdd 0 cml2cmos
 xlck ck4p ck4n ck1g vbn vcc vdd 0 cml2cmos vin=1.5
 
 * CMOS 1:4 and the word clock
-xclk ck1g ph0 ph1 ph2 ph3 ck312 vdd 0 clkdiv_cmos
-xm00 m00 ph0 ph1 ph2 ph3 q0 q1 q2 q3 vdd 0 demux_cmos
-xm01 m01 ph0 ph1 ph2 ph3 q4 q5 q6 q7 vdd 0 demux_cmos
-xm02 m02 ph0 ph1 ph2 ph3 q8 q9 q10 q11 vdd 0 demux_cmos
-xm03 m03 ph0 ph1 ph2 ph3 q12 q13 q14 q15 vdd 0 demux_cmos
-xm10 m10 ph0 ph1 ph2 ph3 q16 q17 q18 q19 vdd 0 demux_cmos
-xm11 m11 ph0 ph1 ph2 ph3 q20 q21 q22 q23 vdd 0 demux_cmos
-xm12 m12 ph0 ph1 ph2 ph3 q24 q25 q26 q27 vdd 0 demux_cmos
-xm13 m13 ph0 ph1 ph2 ph3 q28 q29 q30 q31 vdd 0 demux_cmos
-xm20 m20 ph0 ph1 ph2 ph3 q32 q33 q34 q35 vdd 0 demux_cmos
-xm21 m21 ph0 ph1 ph2 ph3 q36 q37 q38 q39 vdd 0 demux_cmos
-xm22 m22 ph0 ph1 ph2 ph3 q40 q41 q42 q43 vdd 0 demux_cmos
-xm23 m23 ph0 ph1 ph2 ph3 q44 q45 q46 q47 vdd 0 demux_cmos
-xm30 m30 ph0 ph1 ph2 ph3 q48 q49 q50 q51 vdd 0 demux_cmos
-xm31 m31 ph0 ph1 ph2 ph3 q52 q53 q54 q55 vdd 0 demux_cmos
-xm32 m32 ph0 ph1 ph2 ph3 q56 q57 q58 q59 vdd 0 demux_cmos
-xm33 m33 ph0 ph1 ph2 ph3 q60 q61 q62 q63 vdd 0 demux_cmos
+xclk ck1g ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n ck312 vdd 0 clkdiv_cmos
+xm00 m00 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q0 q1 q2 q3 vdd 0 demux_cmos
+xm01 m01 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q4 q5 q6 q7 vdd 0 demux_cmos
+xm02 m02 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q8 q9 q10 q11 vdd 0 demux_cmos
+xm03 m03 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q12 q13 q14 q15 vdd 0 demux_cmos
+xm10 m10 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q16 q17 q18 q19 vdd 0 demux_cmos
+xm11 m11 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q20 q21 q22 q23 vdd 0 demux_cmos
+xm12 m12 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q24 q25 q26 q27 vdd 0 demux_cmos
+xm13 m13 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q28 q29 q30 q31 vdd 0 demux_cmos
+xm20 m20 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q32 q33 q34 q35 vdd 0 demux_cmos
+xm21 m21 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q36 q37 q38 q39 vdd 0 demux_cmos
+xm22 m22 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q40 q41 q42 q43 vdd 0 demux_cmos
+xm23 m23 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q44 q45 q46 q47 vdd 0 demux_cmos
+xm30 m30 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q48 q49 q50 q51 vdd 0 demux_cmos
+xm31 m31 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q52 q53 q54 q55 vdd 0 demux_cmos
+xm32 m32 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q56 q57 q58 q59 vdd 0 demux_cmos
+xm33 m33 ph0p ph0n ph1p ph1n ph2p ph2n ph3p ph3n q60 q61 q62 q63 vdd 0 demux_cmos
 
 * logic inputs, 10 fF each
 cq0 q0 0 10f
@@ -168,27 +174,36 @@ cq62 q62 0 10f
 cq63 q63 0 10f
 cck312 ck312 0 10f
 
-* Operating point. Both dividers start with their outputs high, or they sit in their
-* balanced state, and vdd ramps so that the CMOS starts from zero. VBN needs a first
-* guess: the reference current into a diode starts Newton's iterations far off, and the
-* kit's MOS models then fail to converge.
-.ic v(xdiv1.sp)={vcc} v(xdiv1.sn)={vcc-0.24} v(xdiv2.sp)={vcc} v(xdiv2.sn)={vcc-0.24}
+* Operating point. vdd ramps so that the CMOS starts from zero. VBN needs a first guess:
+* the reference current into a diode starts Newton's iterations far off, and the kit's MOS
+* models then fail to converge. With vdd at 0 V the CMOS nodes float, and the operating
+* point at typical converges only with 1 Gohm of rshunt.
 .nodeset v(vbn)=0.9
-
-* only what the measurements read, which keeps the script fast
-.save v(vdd) v(ckdp) v(ckdn) v(ck2p) v(ck2n) v(ck4p) v(ck4n) v(ck312) v(d0p) v(d0n) v(d1p) v(d1n)
-.save v(d2p) v(d2n) v(d3p) v(d3n) v(a00p) v(a00n) v(a01p) v(a01n) v(a10p) v(a10n) v(a11p) v(a11n)
-.save v(a20p) v(a20n) v(a21p) v(a21n) v(a30p) v(a30n) v(a31p) v(a31n) v(q0) v(q1) v(q2) v(q3)
-.save v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-.save v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27)
-.save v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
-.save v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51)
-.save v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63)
-.save i(vcc) i(vdd)
-.tran 10p 30n
+.options rshunt=1e9
 
 .control
-run
+* every node at the operating point, for the check
+save all
+op
+write opcheck.raw
+delete all
+
+* the transient keeps only what the measurements read, which keeps the script fast
+save v(vdd) v(ckdp) v(ckdn) v(ck2p) v(ck2n) v(ck4p) v(ck4n) v(ck312) v(d0p) v(d0n) v(d1p) v(d1n)
+save v(d2p) v(d2n) v(d3p) v(d3n) v(a00p) v(a00n) v(a01p) v(a01n) v(a10p) v(a10n) v(a11p) v(a11n)
+save v(a20p) v(a20n) v(a21p) v(a21n) v(a30p) v(a30n) v(a31p) v(a31n) v(q0) v(q1) v(q2) v(q3)
+save v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27)
+save v(q28) v(q29) v(q30) v(q31) v(q32) v(q33) v(q34) v(q35) v(q36) v(q37) v(q38) v(q39)
+save v(q40) v(q41) v(q42) v(q43) v(q44) v(q45) v(q46) v(q47) v(q48) v(q49) v(q50) v(q51)
+save v(q52) v(q53) v(q54) v(q55) v(q56) v(q57) v(q58) v(q59) v(q60) v(q61) v(q62) v(q63)
+save v(ph0p) v(ph0n) v(ph1p) v(ph1n) v(ph2p) v(ph2n) v(ph3p) v(ph3n)
+save v(m00) v(m01) v(m02) v(m03) v(m10) v(m11) v(m12) v(m13)
+save v(m20) v(m21) v(m22) v(m23) v(m30) v(m31) v(m32) v(m33)
+save i(vcc) i(vdd)
+
+* 5 ps steps: at 10 ps the interpolated 20-80% clock edges read up to 3 ps slow
+tran 5p 30n
 
 * supplies
 meas tran vddv find v(vdd) at=2n > /dev/null
@@ -320,46 +335,57 @@ foreach sig s2_even_data_0 s2_even_data_1 s2_odd_data_0 s2_odd_data_1 s2_even_ed
   let j = j + 1
 end
 
-* latch clocks, 20-80% of the peak-to-peak swing over 8 rising and 8 falling edges
-meas tran ckhi max ck2 from=$&t0 to=30.0n > /dev/null
-meas tran cklo min ck2 from=$&t0 to=30.0n > /dev/null
-let l20 = cklo + 0.2*(ckhi - cklo)
-let l80 = cklo + 0.8*(ckhi - cklo)
-let td = tc2[0] + 0.1n
-let emax = 0
-let k = 1
-while k le 8
-  meas tran er trig ck2 val=$&l20 td=$&td rise=$&k targ ck2 val=$&l80 td=$&td rise=$&k > /dev/null
-  meas tran ef trig ck2 val=$&l80 td=$&td fall=$&k targ ck2 val=$&l20 td=$&td fall=$&k > /dev/null
-  if er gt emax
-    let emax = er
+* latch clocks, 20-80% of the differential peak-to-peak over 8 rising and 8 falling edges;
+* a clock's figure counts only when all 16 edges were found
+let edges = vector(2)
+let found = vector(2)
+let c = 0
+foreach ck ck2 ck4
+  let cc = $ck
+  meas tran ckhi max cc from=$&t0 to=30.0n > /dev/null
+  meas tran cklo min cc from=$&t0 to=30.0n > /dev/null
+  let l20 = cklo + 0.2*(ckhi - cklo)
+  let l80 = cklo + 0.8*(ckhi - cklo)
+  if c eq 0
+    let td = tc2[0] + 0.1n
+    let demux_clock_swing_mv = (ckhi - cklo)*1e3
+  else
+    let td = tc4[0] + 0.1n
   end
-  if ef gt emax
-    let emax = ef
+  let emax = 0
+  let nfound = 0
+  let k = 1
+  while k le 8
+    let er = -1
+    let ef = -1
+    meas tran er trig cc val=$&l20 td=$&td rise=$&k targ cc val=$&l80 td=$&td rise=$&k > /dev/null
+    meas tran ef trig cc val=$&l80 td=$&td fall=$&k targ cc val=$&l20 td=$&td fall=$&k > /dev/null
+    if er gt 0
+      let nfound = nfound + 1
+      let emax = emax + (er - emax)*(er gt emax)
+    end
+    if ef gt 0
+      let nfound = nfound + 1
+      let emax = emax + (ef - emax)*(ef gt emax)
+    end
+    let k = k + 1
   end
-  let k = k + 1
+  let edges[c] = emax*1e12
+  let found[c] = nfound
+  let c = c + 1
 end
-let demux_clock_edge_max_ps = emax*1e12
-let demux_clock_swing_mv = (ckhi - cklo)*1e3
-meas tran ckhi max ck4 from=$&t0 to=30.0n > /dev/null
-meas tran cklo min ck4 from=$&t0 to=30.0n > /dev/null
-let l20 = cklo + 0.2*(ckhi - cklo)
-let l80 = cklo + 0.8*(ckhi - cklo)
-let td = tc4[0] + 0.1n
-let emax = 0
-let k = 1
-while k le 8
-  meas tran er trig ck4 val=$&l20 td=$&td rise=$&k targ ck4 val=$&l80 td=$&td rise=$&k > /dev/null
-  meas tran ef trig ck4 val=$&l80 td=$&td fall=$&k targ ck4 val=$&l20 td=$&td fall=$&k > /dev/null
-  if er gt emax
-    let emax = er
-  end
-  if ef gt emax
-    let emax = ef
-  end
-  let k = k + 1
+
+* clock swing at each pin, the smaller side
+let swings = vector(2)
+let c = 0
+foreach ck ck2 ck4
+  meas tran php max v({$ck}p) from=$&t0 to=30.0n > /dev/null
+  meas tran plo min v({$ck}p) from=$&t0 to=30.0n > /dev/null
+  meas tran nhi max v({$ck}n) from=$&t0 to=30.0n > /dev/null
+  meas tran nlo min v({$ck}n) from=$&t0 to=30.0n > /dev/null
+  let swings[c] = 1e3*((php - plo) + ((nhi - nlo) - (php - plo))*((nhi - nlo) lt (php - plo)))
+  let c = c + 1
 end
-let demux_clock2_edge_max_ps = emax*1e12
 
 * word clock
 let t0w = 7.0n
@@ -380,6 +406,48 @@ while k lt nf
   meas tran tx when v(ck312)=$&vhalf fall=$&kk from=$&t0w > /dev/null
   let tf312[k] = tx
   let k = k + 1
+end
+
+* CMOS capture: each window of clkdiv_cmos takes D as it closes (PHkP falls through PHkN)
+let w0 = v(ph0p) - v(ph0n)
+let w1 = v(ph1p) - v(ph1n)
+let w2 = v(ph2p) - v(ph2n)
+let w3 = v(ph3p) - v(ph3n)
+let nclose = floor((30.0n - t0w - 0.9n)/3.2n)
+let su3 = 1
+let ho3 = 1
+foreach wn w0 w1 w2 w3
+  let win = $wn
+  let k = 1
+  while k le nclose
+    let tc = -1
+    meas tran tc when win=0 fall=$&k from=$&t0w > /dev/null
+    if tc gt 0
+      let tb = tc - 0.8n
+      let ta = tc + 0.8n
+      foreach mn m00 m01 m02 m03 m10 m11 m12 m13 m20 m21 m22 m23 m30 m31 m32 m33
+        let dd = v($mn) - vhalf
+        meas tran v0 find dd at=$&tb > /dev/null
+        meas tran v1 find dd at=$&tc > /dev/null
+        meas tran v2 find dd at=$&ta > /dev/null
+        if v0*v1 lt 0
+          let tx = -1
+          meas tran tx when dd=0 cross=last from=$&tb to=$&tc > /dev/null
+          if tx gt 0
+            let su3 = su3 + ((tc - tx) - su3)*((tc - tx) lt su3)
+          end
+        end
+        if v1*v2 lt 0
+          let tx = -1
+          meas tran tx when dd=0 cross=1 from=$&tc to=$&ta > /dev/null
+          if tx gt 0
+            let ho3 = ho3 + ((tx - tc) - ho3)*((tx - tc) lt ho3)
+          end
+        end
+      end
+    end
+    let k = k + 1
+  end
 end
 
 * output changes after each falling edge of CK312
@@ -599,6 +667,14 @@ end
 if ho lt 1e12
   echo "capture2_hold_min_ps = $&ho"
 end
+if su3 lt 1
+  let su = su3*1e12
+  echo "capture3_setup_min_ps = $&su"
+end
+if ho3 lt 1
+  let ho = ho3*1e12
+  echo "capture3_hold_min_ps = $&ho"
+end
 let su = setups[0]
 let ho = holds[0]
 if su lt 1e12
@@ -633,9 +709,19 @@ if ho lt 1e12
 end
 echo "ck2_after_ckd_min_ps = $&ck2_after_ckd_min_ps"
 echo "ck2_after_ckd_max_ps = $&ck2_after_ckd_max_ps"
-echo "demux_clock_edge_max_ps = $&demux_clock_edge_max_ps"
+if found[0] eq 16
+  let e = edges[0]
+  echo "ck2_edge_max_ps = $&e"
+end
+if found[1] eq 16
+  let e = edges[1]
+  echo "ck4_edge_max_ps = $&e"
+end
+let s = swings[0]
+echo "ck2_swing_mv = $&s"
+let s = swings[1]
+echo "ck4_swing_mv = $&s"
 echo "demux_clock_swing_mv = $&demux_clock_swing_mv"
-echo "demux_clock2_edge_max_ps = $&demux_clock2_edge_max_ps"
 if chmax gt -1
   let chmin_ps = chmin*1e12
   let chmax_ps = chmax*1e12

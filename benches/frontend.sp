@@ -35,6 +35,12 @@ xterm rxp rxn vterm t0 t1 t2 t3 t4 vcc vdd 0 term
 * so VTERM, whose source impedance is about 1.15 kohm, stays where it is.
 itest rxn rxp dc 0
 
+* bias reference for the operating-point check, on supplies of its own so that no current figure holds it
+vccr vccr 0 {vcc}
+vddr vddr 0 {vdd}
+iirefr 0 irefr 100u
+xbiasref irefr vbnr vblr vcasr vtermr vccr vddr 0 bias
+
 * CTLE into the even and odd summers
 xctle rxp rxn ctlp ctln vbn vcc 0 ctle
 
@@ -48,12 +54,18 @@ itapo itapo 0 dc 0
 rtapo itapo 0 1meg
 xsume ctlp ctln dt dt iir iir sume_p sume_n itape vbn vccs 0 summer
 xsumo ctlp ctln dt dt iir iir sumo_p sumo_n itapo vbn vccs 0 summer
+* summer outputs to latches D and E, 60 um
+xcwep sume_p 0 cparasitic c=12f
+xcwen sume_n 0 cparasitic c=12f
+xcwop sumo_p 0 cparasitic c=12f
+xcwon sumo_n 0 cparasitic c=12f
 
 * Starting guesses. Without them the typical operating point needs gmin stepping and the r3_cmc
 * resistors fill the log with vmax warnings on the way. At the cold and hot corners the summers
 * still need gmin stepping, which converges.
 .nodeset v(vterm)={0.7*vcc} v(rxp)={0.7*vcc} v(rxn)={0.7*vcc} v(padp)={0.7*vcc} v(padn)={0.7*vcc}
 .nodeset v(iref)=0.9 v(vbn)=0.9 v(vbl)=0.49 v(vcas)={0.52*vcc} v(ctlp)={vcc-0.55} v(ctln)={vcc-0.55}
+.nodeset v(irefr)=0.9 v(vbnr)=0.9 v(vblr)=0.49 v(vcasr)={0.52*vcc} v(vtermr)={0.7*vcc}
 
 .control
 
@@ -62,6 +74,7 @@ xsumo ctlp ctln dt dt iir iir sumo_p sumo_n itapo vbn vccs 0 summer
 
 * operating point, IREF on
 op
+write opcheck.raw
 let icc_fe = -i(vcc)*1000
 let ctle_cm = (v(ctlp)+v(ctln))/2
 
@@ -122,6 +135,7 @@ echo "ctle_peak_db = $&gpk"
 alter iref dc = 0
 destroy all
 op
+write opcheck_off.raw
 let spans = vector(4)
 let spans[0] = abs(v(vdd)-v(xbias.pref))
 let spans[1] = abs(v(vbl)-v(xbias.pref))

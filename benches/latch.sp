@@ -8,13 +8,18 @@ vdd vdd 0 {vdd}
 ibn vcc vbn 100u
 xbn vbn vbn 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
-* 5 GHz clock at L1 from the interpolator's 200 ohm, with its 40 ps (20-80%) edges
+* 5 GHz clock of 480 mVppd at the clock driver's pins (L1, 0.12 V a side about vcc - 0.12 V), from
+* the interpolator's 200 ohm with its 40 ps (20-80%) edges
 vck ckd 0 pulse(-0.24 0.24 0 70p 70p 30p {period})
 ecp ckpi 0 vol='vccv-0.12+v(ckd)/2'
 ecn ckni 0 vol='vccv-0.12-v(ckd)/2'
 rcp ckpi ckp 200
 rcn ckni ckn 200
 xdrv ckp ckn ckl ckh vbn vcc 0 clkdrv stage=4 size=9 wire=300
+
+* bias reference for the operating-point check
+iirefr 0 irefr 100u
+xbiasref irefr vbnr vblr vcasr vtermr vcc vdd 0 bias
 
 * the other nine latch clock pairs on the data clock
 xcl ckl 0 cparasitic c=99f
@@ -40,6 +45,9 @@ xf2 vcc qn fe 0 npn13G2
 xft fe vbn 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 m=5 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 .control
+op
+write opcheck.raw
+
 tran 2p 34.8n
 let ckdiff = v(ckl) - v(ckh)
 let qdiff = v(qp) - v(qn)

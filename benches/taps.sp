@@ -1,40 +1,78 @@
-taps: DT and IIR taps at the summer output
+taps: DT and IIR taps at the summer output, on the dfe block with the latches as loads
+
+.include circuits/dfe.sp
 
 .param incm = 'vcc - 0.55'
 .param ckcm = 'vcc - 1.0'
 
-* supplies
+* supplies and bias
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
+iiref 0 iref 100u
+xbias iref vbn vbl vcas vterm vcc vdd 0 bias
 
-* bias stand-in
-ibn vcc vbn 100u
-xmbn vbn vbn 0 0 sg13_hv_nmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-ibl vdd vbl 20u
-xmbl vbl vbl 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-vcas vcas 0 {0.52*vcc}
+* reference bias block for the operating-point check
+iirefr 0 irefr 100u
+xbiasref irefr vbnr vblr vcasr vtermr vcc vdd 0 bias
 
 * starting guesses
-* From all nets at 0 V the first Newton step sends the HBT self-heating nodes to NaN,
-* and every operating point then needs gmin stepping.
-.nodeset v(vbn)=0.9 v(vbl)=0.5
-.nodeset v(yp)={vcc-0.1} v(yn)={vcc-0.1} v(drvp)={vcc-0.1} v(drvn)={vcc-0.1}
-.nodeset v(outp)={vcc-0.2} v(outn)={vcc-0.2} v(out2p)={vcc-0.2} v(out2n)={vcc-0.2}
+* From nets at 0 V the first Newton step sends the HBT self-heating nodes to NaN, and the
+* operating points then need gmin or source stepping, which at fast_cold returned a state with
+* some sources at other values. Guesses on every node next to an HBT emitter avoid that, and
+* rshunt at 1 Gohm lets the rest finish in gmin stepping.
+.options rshunt=1e9
+.param vbe = 0.85
+.nodeset v(vbn)=0.9 v(vbl)=0.5 v(vcas)={0.52*vcc} v(iref)=0.9 v(irefr)=0.9 v(vbnr)=0.9 v(vblr)=0.5
+.nodeset v(ctp)={incm} v(ctn)={incm} v(ckdp)={ckcm+0.075} v(ckdn)={ckcm-0.075}
+.nodeset v(rop)={vcc-0.12} v(ron)={vcc-0.12} v(rep)={vcc-0.12} v(ren)={vcc-0.12}
+.nodeset v(dep)={vcc-0.12} v(den)={vcc-0.12} v(dop)={vcc-0.12} v(don)={vcc-0.12}
+.nodeset v(sep)={vcc-0.2} v(sen)={vcc-0.2} v(sop)={vcc-0.2} v(son)={vcc-0.2}
+.nodeset v(xdfe.fbp)={vcc-0.12} v(xdfe.fbn)={vcc-0.12} v(xdfe.drvp)={vcc-0.12} v(xdfe.drvn)={vcc-0.12}
+.nodeset v(xdfe.xiirf.fp)={vcc-0.12} v(xdfe.xiirf.fn)={vcc-0.12}
+.nodeset v(xdfe.iirp)={vcc-0.12-vbe} v(xdfe.iirn)={vcc-0.12-vbe}
+.nodeset v(xdfe.itaili)={vcc-0.12-vbe} v(xdfe.itape)={0.938*vcc-0.12-vbe} v(xdfe.itapo)={0.938*vcc-0.12-vbe}
+.nodeset v(xdfe.xfbmux.ea)={vcc-0.12-vbe} v(xdfe.xfbmux.eb)={vcc-0.12-vbe} v(xdfe.xfbmux.es)={ckcm-vbe}
+.nodeset v(xdfe.xdte.cas)={0.52*vcc-vbe} v(xdfe.xdto.cas)={0.52*vcc-vbe} v(xdfe.xiirdac.cas)={0.52*vcc-vbe}
+.nodeset v(xdfe.xsume.e1)={incm-vbe} v(xdfe.xsume.e2)={incm-vbe} v(xdfe.xsume.em)={incm-vbe-0.07}
+.nodeset v(xdfe.xsumo.e1)={incm-vbe} v(xdfe.xsumo.e2)={incm-vbe} v(xdfe.xsumo.em)={incm-vbe-0.07}
+.nodeset v(xdfe.xsume.dtbp)={0.938*vcc-0.12} v(xdfe.xsume.dtbn)={0.938*vcc-0.12}
+.nodeset v(xdfe.xsumo.dtbp)={0.938*vcc-0.12} v(xdfe.xsumo.dtbn)={0.938*vcc-0.12}
+.nodeset v(xdfe.xsume.vcb)={0.938*vcc} v(xdfe.xsumo.vcb)={0.938*vcc}
+.nodeset v(xdfe.xsume.c5)={0.938*vcc-vbe} v(xdfe.xsume.c6)={0.938*vcc-vbe}
+.nodeset v(xdfe.xsumo.c5)={0.938*vcc-vbe} v(xdfe.xsumo.c6)={0.938*vcc-vbe}
+.nodeset v(xdfe.xsume.e5)={vcc-0.12-2*vbe} v(xdfe.xsume.e6)={vcc-0.12-2*vbe}
+.nodeset v(xdfe.xsumo.e5)={vcc-0.12-2*vbe} v(xdfe.xsumo.e6)={vcc-0.12-2*vbe}
+.nodeset v(qdep)={vcc-0.12} v(qden)={vcc-0.12} v(qeep)={vcc-0.12} v(qeen)={vcc-0.12}
+.nodeset v(qdop)={vcc-0.12} v(qdon)={vcc-0.12} v(qeop)={vcc-0.12} v(qeon)={vcc-0.12}
+.nodeset v(xlde.ed)={vcc-0.2-vbe} v(xlee.ed)={vcc-0.2-vbe} v(xldo.ed)={vcc-0.2-vbe} v(xleo.ed)={vcc-0.2-vbe}
+.nodeset v(xlde.eh)={vcc-0.12-vbe} v(xlee.eh)={vcc-0.12-vbe} v(xldo.eh)={vcc-0.12-vbe} v(xleo.eh)={vcc-0.12-vbe}
+.nodeset v(xlde.et)={ckcm-vbe} v(xlee.et)={ckcm-vbe} v(xldo.et)={ckcm-vbe} v(xleo.et)={ckcm-vbe}
 
-* codes: DT and IIR codes as numbers, decoded to CMOS bits; TAUCODE bits
-.func bit(x, k) {floor(floor(x + 0.5)/2^k) - 2*floor(floor(x + 0.5)/2^(k + 1))}
-vdtcode dtcode 0 0
-bdc0 dc0 0 v = {vdd}*bit(v(dtcode), 0)
-bdc1 dc1 0 v = {vdd}*bit(v(dtcode), 1)
-bdc2 dc2 0 v = {vdd}*bit(v(dtcode), 2)
-bdc3 dc3 0 v = {vdd}*bit(v(dtcode), 3)
-bdc4 dc4 0 v = {vdd}*bit(v(dtcode), 4)
-viircode iircode 0 0
-bic0 ic0 0 v = {vdd}*bit(v(iircode), 0)
-bic1 ic1 0 v = {vdd}*bit(v(iircode), 1)
-bic2 ic2 0 v = {vdd}*bit(v(iircode), 2)
-bic3 ic3 0 v = {vdd}*bit(v(iircode), 3)
-bic4 ic4 0 v = {vdd}*bit(v(iircode), 4)
+* codes and tap data
+* One DC sweep per tap takes the code up from 0 to 31 with the tap data at 0, turns the data
+* to 1, and takes the code back down, sweep value u = 64 - code. Between integer codes the
+* bits move as ramps, so every point starts from a close neighbour. With step changes, the
+* 15 to 16 step fell back to source stepping at fast_cold, and that once returned a state
+* with the data sources at other values.
+.func bitn(n, k) {floor(n/2^k) - 2*floor(n/2^(k + 1))}
+.func ramp(f) {min(max((f - 0.1)/0.8, 0), 1)}
+.func bit(x, k) {bitn(floor(x), k) + (bitn(floor(x) + 1, k) - bitn(floor(x), k))*ramp(x - floor(x))}
+.func code(u) {u < 31 ? u : (u > 33 ? 64 - u : 31)}
+.func data(u) {min(max(u - 31.5, 0), 1)}
+vdtsweep dtu 0 0
+bdc0 dc0 0 v = {vdd}*bit(code(v(dtu)), 0)
+bdc1 dc1 0 v = {vdd}*bit(code(v(dtu)), 1)
+bdc2 dc2 0 v = {vdd}*bit(code(v(dtu)), 2)
+bdc3 dc3 0 v = {vdd}*bit(code(v(dtu)), 3)
+bdc4 dc4 0 v = {vdd}*bit(code(v(dtu)), 4)
+bdtdata dtdata 0 v = data(v(dtu))
+viirsweep iiru 0 0
+bic0 ic0 0 v = {vdd}*bit(code(v(iiru)), 0)
+bic1 ic1 0 v = {vdd}*bit(code(v(iiru)), 1)
+bic2 ic2 0 v = {vdd}*bit(code(v(iiru)), 2)
+bic3 ic3 0 v = {vdd}*bit(code(v(iiru)), 3)
+bic4 ic4 0 v = {vdd}*bit(code(v(iiru)), 4)
+badata adata 0 v = data(v(iiru))
 vt0 t0 0 0
 vt1 t1 0 0
 vt2 t2 0 0
@@ -42,22 +80,26 @@ vt2 t2 0 0
 * CTLE output stand-in at its common mode, 250 ohm a side
 vinp inps 0 dc {incm} ac 0.5
 vinn inns 0 dc {incm} ac 0.5 180
-rinp inps inp 250
-rinn inns inn 250
+rinp inps ctp 250
+rinn inns ctn 250
 
-* latch R output stand-in for the DT input: L1 through 300 ohm, a 1 from 100 ps on.
-* dtdata moves it from 0 to 1 in the DC sweeps.
-vdtdata dtdata 0 0
+* latch R output stand-ins for both DT inputs: L1 through 300 ohm, a 1 from 100 ps on.
+* dtdata moves them from 0 to 1 in the DC sweeps.
 vdtp dtp0 0 dc {vcc-0.24} pwl(0 {vcc-0.24} 100p {vcc-0.24} 120p {vcc})
 vdtn dtn0 0 dc {vcc} pwl(0 {vcc} 100p {vcc} 120p {vcc-0.24})
 edtp dtps dtp0 dtdata 0 0.24
 edtn dtns dtn0 dtdata 0 -0.24
-rdtp dtps dtp 300
-rdtn dtns dtn 300
+rrop dtps rop 300
+rron dtns ron 300
+rrep dtps rep 300
+rren dtns ren 300
 
-* data clock at latch-clock level, rising at 100 ps + k x 200 ps; held high in DC
-vckp ckp 0 dc {ckcm+0.075} pulse({ckcm-0.075} {ckcm+0.075} 85p 30p 30p 70p 200p)
-vckn ckn 0 dc {ckcm-0.075} pulse({ckcm+0.075} {ckcm-0.075} 85p 30p 30p 70p 200p)
+* data clock from the clock driver's followers, 50 ohm, rising at 100 ps + k x 200 ps;
+* held high in DC
+vckp ckps 0 dc {ckcm+0.075} pulse({ckcm-0.075} {ckcm+0.075} 85p 30p 30p 70p 200p)
+vckn ckns 0 dc {ckcm-0.075} pulse({ckcm+0.075} {ckcm-0.075} 85p 30p 30p 70p 200p)
+rckp ckps ckdp 50
+rckn ckns ckdn 50
 * latch clocks held transparent
 vlkp lkp 0 {ckcm+0.075}
 vlkn lkn 0 {ckcm-0.075}
@@ -65,64 +107,69 @@ vlkn lkn 0 {ckcm-0.075}
 * latch D outputs, L1 through 300 ohm; even bits valid 20 ps ahead of the rising edge,
 * odd bits ahead of the falling edge. An isolated 1 in the bit at 500 ps, then all ones
 * from the bit at 4.5 ns. adata moves A from 0 to 1 in the DC sweeps.
-vadata adata 0 0
 vap ap0 0 dc {vcc-0.24} pwl(0 {vcc-0.24} 470p {vcc-0.24} 490p {vcc} 670p {vcc} 690p {vcc-0.24}
 + 4.47n {vcc-0.24} 4.49n {vcc})
 van an0 0 dc {vcc} pwl(0 {vcc} 470p {vcc} 490p {vcc-0.24} 670p {vcc-0.24} 690p {vcc}
 + 4.47n {vcc} 4.49n {vcc-0.24})
 eap aps ap0 adata 0 0.24
 ean ans an0 adata 0 -0.24
-vbp bps 0 dc {vcc-0.24} pwl(0 {vcc-0.24} 4.57n {vcc-0.24} 4.59n {vcc})
-vbn bns 0 dc {vcc} pwl(0 {vcc} 4.57n {vcc} 4.59n {vcc-0.24})
-rap aps ap 300
-ran ans an 300
-rbp bps bp 300
-rbn bns bn 300
+vbdp bps 0 dc {vcc-0.24} pwl(0 {vcc-0.24} 4.57n {vcc-0.24} 4.59n {vcc})
+vbdn bns 0 dc {vcc} pwl(0 {vcc} 4.57n {vcc} 4.59n {vcc-0.24})
+rdep aps dep 300
+rden ans den 300
+rdop bps dop 300
+rdon bns don 300
 
-* taps of the summer under test
-xdac1 dc0 dc1 dc2 dc3 dc4 itap1 vbl vcas vdd 0 tap_dac
-xsum1 inp inn dtp dtn iirp iirn outp outn itap1 vbn vcc 0 summer
-xlatd outp outn lkp lkn qdp qdn vbn vcc 0 latch
-xlate outp outn lkp lkn qep qen vbn vcc 0 latch
+* the dfe; the even summer is under test
+xdfe ctp ctn dep den dop don rep ren rop ron ckdp ckdn sep sen sop son
++ dc0 dc1 dc2 dc3 dc4 ic0 ic1 ic2 ic3 ic4 t0 t1 t2 vbn vbl vcas vcc vdd 0 dfe
 
-* the other parity's summer, as load on the filter
-xdac2 dc0 dc1 dc2 dc3 dc4 itap2 vbl vcas vdd 0 tap_dac
-xsum2 inp inn dtp dtn iirp iirn out2p out2n itap2 vbn vcc 0 summer
+* wires to the latches, 60 um
+xcwsep sep 0 cparasitic c=12f
+xcwsen sen 0 cparasitic c=12f
+xcwsop sop 0 cparasitic c=12f
+xcwson son 0 cparasitic c=12f
 
-* IIR path
-xmux ap an bp bn ckp ckn yp yn vbn vcc 0 fbmux
-xdac3 ic0 ic1 ic2 ic3 ic4 itail vbl vcas vdd 0 tap_dac
-xdrv yp yn drvp drvn itail vcc 0 iir_driver
-xfilt drvp drvn iirp iirn t0 t1 t2 vbn vcc vdd 0 iir_filter
+* latches D and E of both summers
+xlde sep sen lkp lkn qdep qden vbn vcc 0 latch
+xlee sep sen lkp lkn qeep qeen vbn vcc 0 latch
+xldo sop son lkp lkn qdop qdon vbn vcc 0 latch
+xleo sop son lkp lkn qeop qeon vbn vcc 0 latch
 
 .control
 set num_threads=1
+op
+write opcheck.raw
+destroy all
 let ui = 100p
 let one = 0
 
-* Each DC sweep steps the code with the tap data held, so every point starts from the last.
 * DT tap: output change between tap data 1 and 0 at every code
 let vzero = vector(32)
 let vone = vector(32)
-alter vdtdata dc = 0
-dc vdtcode 0 31 1
+let swept = -1
+dc vdtsweep 0 64.01 0.1
 let const.one = v(vdd)[0]
-let vout = v(outp) - v(outn)
-let k = 0
-while k < 32
-  let const.vzero[k] = vout[k]
-  let k = k + 1
+let vout = v(sep) - v(sen)
+let u = v(dtu)
+if length(u) = 641
+  let const.swept = abs(u[310] - 31) + abs(u[330] - 33) + abs(u[640] - 64)
+  let k = 0
+  while k < 32
+    let const.vzero[k] = vout[10*k]
+    let const.vone[k] = vout[640 - 10*k]
+    let k = k + 1
+  end
 end
-alter vdtdata dc = 1
-dc vdtcode 0 31 1
-let vout = v(outp) - v(outn)
-let k = 0
-while k < 32
-  let const.vone[k] = vout[k]
-  let k = k + 1
-end
-alter vdtdata dc = 0
 destroy all
+if swept > 1e-6
+  echo "DT sweep did not land on the codes"
+  quit 1
+end
+if swept < 0
+  echo "DT sweep did not land on the codes"
+  quit 1
+end
 let dtv = 1000*(vzero - vone)
 let dtstep = dtv[1,31] - dtv[0,30]
 let dtfs = dtv[31]
@@ -133,24 +180,28 @@ echo "dt_zero_mv = $&dtzero"
 echo "dt_min_step_mv = $&dtmin"
 
 * IIR tap: fbmux held on A, output change between A = 1 and A = 0, settled
-alter vadata dc = 0
-dc viircode 0 31 1
-let vout = v(outp) - v(outn)
-let k = 0
-while k < 32
-  let const.vzero[k] = vout[k]
-  let k = k + 1
+let swept = -1
+dc viirsweep 0 64.01 0.1
+let vout = v(sep) - v(sen)
+let u = v(iiru)
+if length(u) = 641
+  let const.swept = abs(u[310] - 31) + abs(u[330] - 33) + abs(u[640] - 64)
+  let k = 0
+  while k < 32
+    let const.vzero[k] = vout[10*k]
+    let const.vone[k] = vout[640 - 10*k]
+    let k = k + 1
+  end
 end
-alter vadata dc = 1
-dc viircode 0 31 1
-let vout = v(outp) - v(outn)
-let k = 0
-while k < 32
-  let const.vone[k] = vout[k]
-  let k = k + 1
-end
-alter vadata dc = 0
 destroy all
+if swept > 1e-6
+  echo "IIR sweep did not land on the codes"
+  quit 1
+end
+if swept < 0
+  echo "IIR sweep did not land on the codes"
+  quit 1
+end
 let iirv = 1000*(vzero - vone)
 let iirstep = iirv[1,31] - iirv[0,30]
 let iirfs = iirv[31]
@@ -164,7 +215,7 @@ echo "iir_min_step_mv = $&iirmin"
 * Waveforms are resampled every 5 ps and crossings interpolated, so no meas can fail or
 * leave a stale value. tau is the time from 63.2% to 86.5% of the settled step, one time
 * constant of a single pole and free of the path delay.
-alter viircode dc = 31
+alter viirsweep dc = 31
 let tau = vector(2)*0 - 1
 let tail = vector(3)*0 - 1000
 let taillin = vector(3)*0 - 1
@@ -179,8 +230,8 @@ while tc < 2
   tran 5p 8.5n
   linearize
   let dt = 5p
-  let vout = v(outp) - v(outn)
-  let ymux = v(yp) - v(yn)
+  let vout = v(sep) - v(sen)
+  let ymux = v(xdfe.fbp) - v(xdfe.fbn)
   let base = mean(vout[840,880])
   let final = mean(vout[1640,1680])
   let swing = base - final
@@ -243,13 +294,13 @@ while tc < 2
 end
 
 * DT tap settling at code 31: from the DT input's crossing to 90% of the output step
-alter vdtcode dc = 31
-alter viircode dc = 0
+alter vdtsweep dc = 31
+alter viirsweep dc = 0
 tran 2p 400p
 linearize
 let dt = 2p
-let vout = v(outp) - v(outn)
-let vdt = v(dtp) - v(dtn)
+let vout = v(sep) - v(sen)
+let vdt = v(rop) - v(ron)
 let v0 = mean(vout[10,40])
 let v1 = mean(vout[175,200])
 let low = vdt[0,150] lt 0
@@ -275,10 +326,10 @@ end
 destroy all
 
 * small-signal gain and bandwidth from IN to OUT, DT code 15, IIR code 16
-alter vdtcode dc = 15
-alter viircode dc = 16
+alter vdtsweep dc = 15
+alter viirsweep dc = 16
 ac dec 50 100meg 100g
-let gdb = vdb(outp, outn)
+let gdb = vdb(sep, sen)
 let f = real(frequency)
 let pass = gdb gt gdb[0] - 3
 let n = mean(pass)*length(pass) - 1

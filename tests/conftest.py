@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 import pytest
 
 CASES = Path(__file__).resolve().parent / "cases"
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 
@@ -20,3 +22,16 @@ def measure_raws(tmp_path_factory):
         if not (folder / name).is_file():
             pytest.fail(f"make_raw.sh wrote no {name}")
     return folder
+
+
+def post_folder(folder, deck, cells):
+    """A run folder as signoff leaves it for a post script: the deck and the netlist."""
+    (folder / "run.sp").write_text(deck)
+    (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+def run_post_script(script, folder, **environment):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), **environment)
+    return subprocess.run([sys.executable, str(BENCHES / script)], env=environment,
+                          capture_output=True, text=True, timeout=60)

@@ -49,6 +49,11 @@ class RawPlot:
         self._check_finite(name, values)
         return values
 
+    def row(self, index):
+        """Every vector's value at one point: {name: value}."""
+        values = np.array(self._data[index])
+        return {name: values[i] for i, name in enumerate(self.names)}
+
     def blocks(self, names, points=1 << 16):
         """Yield successive row blocks (points x len(names)) of a few vectors.
 
@@ -88,6 +93,11 @@ class RawPlot:
 
 def read_raw(path, plotname=None):
     """Read the last plot of an ngspice raw file, or the last one of that name."""
+    return read_plots(path, plotname)[-1]
+
+
+def read_plots(path, plotname=None):
+    """Every plot of an ngspice raw file in order, or every one of that name."""
     path = Path(path)
     try:
         size = path.stat().st_size
@@ -118,8 +128,7 @@ def read_raw(path, plotname=None):
         plots = [plot for plot in plots if plot[0]["plotname"].lower() == plotname.lower()]
         if not plots:
             raise MeasureError(f"{path}: no plot named '{plotname}' (plots: {', '.join(known)})")
-    header, names, data = plots[-1]
-    return RawPlot(path, header, names, data)
+    return [RawPlot(path, header, names, data) for header, names, data in plots]
 
 
 def _read_header(stream, path, offset):

@@ -19,11 +19,12 @@ sys.path.insert(0, str(ROOT / "channel"))
 import lane_codes  # noqa: E402
 import spice  # noqa: E402
 import transmitter  # noqa: E402
-from measure import MeasureError, compare, demux_map, energy, eye, margins, netlist, timing  # noqa: E402
+from measure import MeasureError, compare, demux_map, energy, eye, margins, netlist, opcheck, timing  # noqa: E402
 from measure.devices import max_device_voltage  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
 LANE = ROOT / "circuits" / "lane.sp"
+DFE = ROOT / "circuits" / "dfe.sp"
 CHANNEL = ROOT / "channel" / "channel.sp"
 
 UI = 100e-12
@@ -33,7 +34,7 @@ IREF = 100e-6
 LV_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 
 # Bench sources
-CLOCK_SWING = 0.15          # V per side, 600 mVppd
+CLOCK_SWING = 0.15          # V per side open circuit, about 300 mVppd at the pins
 CLOCK_EDGE = 30e-12
 CLOCK_COUPLING = 10e-12
 CLOCK_START = 0.0
@@ -47,9 +48,10 @@ LANE_BITS = 420
 # period later at another phase; eight more words give the 254 compared bits that the rows ask,
 # and one more CK312 period keeps them when a slower corner adds latency.
 LANE_STOP = 40.237e-9
+LANE_STEP = 5e-12           # also the largest step: above 5 ps the transient stops on a too small step
 SETTLE = 6e-9               # words and eyes are read after this: bias, clock coupling, demultiplexer start-up
 MAX_LATENCY = 126           # below the PRBS7 period, so one alignment fits
-MIN_CAPTURES = 40           # first-stage captures of a stream that its margins need
+MIN_CAPTURES = 40           # captures of a stream that its margins need
 
 # Characterisation runs
 PULSE_BIT = 25
@@ -57,7 +59,9 @@ PULSE_TAIL_BITS = 60
 PULSE_STOP = 7.537e-9
 MIN_PULSE = 5e-3
 CLOCK_CODES = (0, 16, 32, 48)
-CLOCK_STOP = 2.437e-9
+CLOCK_SETTLE = 1.2e-9       # the clock coupling settles to a few ps
+CLOCK_HOLD = 0.8e-9         # each code; the interpolator and clock driver settle within it
+CODE_EDGE = 50e-12
 TAP_START = 1.5e-9          # clock coupling settled to a few ps
 TAP_BIT = 12
 TAP_POSTCURSORS = 8
@@ -65,6 +69,7 @@ TAU_CODES = 8
 FULL_CODE = 31
 L1_SWING = 0.12             # V per side about the L1 common mode
 LATCH_CLOCK_SWING = 0.15    # V per side at the latch-clock level
+CTLE_DROP = 0.55            # the CTLE output's common mode below vcc
 
 
 @dataclass
@@ -116,93 +121,23 @@ def part(names, copy="", shared=()):
             nodes = [node if node in keep else node + copy for node in tokens[1:last]]
             tokens = [tokens[0] + copy] + nodes + tokens[last:]
         chosen.append(" ".join(tokens))
-    return "\n".join(chosen)
+    return "\n".join(chosen + wire_loads(chosen, instances, copy, keep))
 
 
-# Starting guesses for the operating point. From 0 V on every net, Newton's first steps put
-# the HBTs' bases far above their collectors and emitters, the self-heating model gets NaN,
-# and only slow gmin stepping finds the answer. So every CML load node (an rppd to VCC)
-# starts at VCC - 0.15 V, the reference lines at their nominal values, and every latch and
-# divider in a decided state, P high: a latch that holds has its balanced state as a third
-# solution, and a divider that starts there may not toggle for nanoseconds.
-LOAD_GUESS = 0.15
-VBE_GUESS = 0.85
-HIGH = lambda corner: corner.vcc
-LOW = lambda corner: corner.vcc - 2 * L1_SWING
-CELL_GUESSES = {
-    "latch": {"qp": HIGH, "qn": LOW},
-    "demux_cml": {"ap": HIGH, "an": LOW, "q1p": HIGH, "q1n": LOW, "cp": HIGH, "cn": LOW,
-                  "lp": HIGH, "ln": LOW, "q0p": HIGH, "q0n": LOW},
-    "div2_cml": {"mp": HIGH, "mn": LOW, "sp": HIGH, "sn": LOW},
-    "bias": {"iref": lambda corner: 0.9, "vbn": lambda corner: 0.9, "vbl": lambda corner: 0.49,
-             "vcas": lambda corner: 0.52 * corner.vcc, "vterm": lambda corner: corner.vcc - 0.75},
-}
-
-
-def start_state(corner, top_lines):
-    """.nodeset lines for the blocks that the top-level instance lines place."""
-    text = corner.netlist.read_text() + "\n" + LANE.read_text()
-    guess = {}
-    resistors = [(device.terminals["1"], device.terminals["2"])
-                 for device in netlist.devices(text, top_lines, ["rppd"], str(corner.netlist))]
-    # CML loads hang from VCC directly or through a shared resistor
-    level = {VCC: corner.vcc}
-    for _ in range(2):
-        for first, second in resistors:
-            for near, far in ((first, second), (second, first)):
-                if near in level and far not in level and far not in ("0", "vss"):
-                    level[far] = level[near] - LOAD_GUESS
-    transistors = netlist.devices(text, top_lines, ["npn13g2"], str(corner.netlist))
-    collectors = {device.terminals["c"] for device in transistors}
-    guess.update({node: value for node, value in level.items() if node in collectors and node != VCC})
-
-    lane_ports, lane_inner = lane_subcircuit()
-    for line in top_lines:
-        tokens = line.lower().split()
+def wire_loads(chosen, instances, copy, keep):
+    """The lane's own wire loads (cparasitic instances) on nets that the chosen blocks hold."""
+    nets = {token for line in chosen for token in line.split()[1:] if "=" not in token}
+    loads = []
+    for name, statement in instances.items():
+        tokens = statement.split()
         last = max(i for i, token in enumerate(tokens) if "=" not in token)
-        if tokens[last] == "lane":
-            top = dict(zip(lane_ports, tokens[1:last]))
-            placed = [(f"{tokens[0]}.{name}", statement.split(), top, f"{tokens[0]}.")
-                      for name, statement in lane_inner.items()]
-        else:
-            placed = [(tokens[0], tokens, {}, "")]
-        for path, words, ports_above, prefix in placed:
-            end = max(i for i, word in enumerate(words) if "=" not in word)
-            cell = words[end]
-            if cell not in CELL_GUESSES:
-                continue
-            ports = netlist.subcircuit(text, cell, str(corner.netlist))[0]
-            for port, node in zip(ports, words[1:end]):
-                if port in CELL_GUESSES[cell]:
-                    flat = ports_above.get(node, f"{prefix}{node}") if node not in ("0", "gnd") else "0"
-                    guess[flat] = CELL_GUESSES[cell][port](corner)
-            for port, value in CELL_GUESSES[cell].items():
-                if port not in ports:
-                    guess[f"{path}.{port}"] = value(corner)
-    # Then emitters one Vbe under the highest base, down cascodes and followers, and nets
-    # behind a resistor that carries little current (a termination leg, a filter's series
-    # resistor) at the level of the other end. A resistor to ground marks a divider, whose
-    # middle is left alone.
-    grounded = {node for first, second in resistors for node in (first, second)
-                if {first, second} & {"0", "vss"}}
-    known = dict(guess, **{VCC: corner.vcc, VDD: corner.vdd})
-    for _ in range(4):
-        found = {}
-        for device in transistors:
-            base, emitter = device.terminals["b"], device.terminals["e"]
-            if base in known and emitter not in known and emitter not in SUPPLY_NETS:
-                found[emitter] = max(found.get(emitter, -1.0), known[base] - VBE_GUESS)
-        for first, second in resistors:
-            for near, far in ((first, second), (second, first)):
-                if near in known and near not in (VCC, VDD) and far not in known \
-                        and far not in grounded and far not in SUPPLY_NETS and far not in found:
-                    found[far] = known[near]
-        if not found:
-            break
-        known.update(found)
-        guess.update(found)
-    guess.pop("0", None)
-    return "\n".join(f".nodeset v({node})={value:.4f}" for node, value in sorted(guess.items()))
+        if tokens[last] != "cparasitic":
+            continue
+        nodes = [LANE_SUPPLIES.get(token, token) for token in tokens[1:last]]
+        renamed = [node if node in keep else node + copy for node in nodes]
+        if all(node in nets or node in keep for node in renamed):
+            loads.append(" ".join([tokens[0] + copy] + renamed + tokens[last:]))
+    return loads
 
 
 # The supplies' top-level nets are not named vcc and vdd: ngspice takes such a node for the
@@ -226,47 +161,85 @@ def pi_sources(prefix, code, vdd):
     return "\n".join(lines)
 
 
-def clock_sources():
-    """5 GHz I and Q from 50 ohm per side, 30 ps edges, AC coupled; Q lags I by 50 ps."""
+def clock_wave(swing, delay):
+    """B-source expression of a 5 GHz square wave of +-swing with 30 ps edges, first rising at delay.
+
+    Before delay it sits at its mean, 0 V, as the start does, so the coupling capacitors keep
+    their charge when it begins. A B-source sets no breakpoints, so the step follows the circuit
+    and not every clock corner.
+    """
     high = PERIOD / 2 - CLOCK_EDGE
+    knots = f"0,0, {CLOCK_EDGE / 2:g},1, {CLOCK_EDGE / 2 + high:g},1, {1.5 * CLOCK_EDGE + high:g},-1, " \
+            f"{PERIOD - CLOCK_EDGE / 2:g},-1, {PERIOD:g},0"
+    phase = f"(time - {delay:g})"
+    return f"time < {delay:g} ? 0 : {swing:g}*pwl({phase} - {PERIOD:g}*floor({phase}/{PERIOD:g}), {knots})"
+
+
+def clock_sources(quiet=False):
+    """5 GHz I and Q from 50 ohm per side, 30 ps edges, AC coupled; Q lags I by 50 ps.
+
+    Quiet sources sit at 0 V, as the start does.
+    """
     lines = []
-    for name, delay in (("ckip", 0.0), ("ckqp", UI / 2)):
+    for name, delay in (("ckip", CLOCK_START), ("ckqp", CLOCK_START + UI / 2)):
         negative = name[:-1] + "n"
-        start = CLOCK_START + delay
-        lines += [
-            f"v{name} {name}s 0 pulse(-{CLOCK_SWING} {CLOCK_SWING} {start:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {PERIOD:g})",
-            f"v{negative} {negative}s 0 pulse({CLOCK_SWING} -{CLOCK_SWING} {start:g} {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {PERIOD:g})",
-            f"r{name} {name}s {name}c 50",
-            f"r{negative} {negative}s {negative}c 50",
-            f"c{name} {name}c {name.upper()} {CLOCK_COUPLING:g}",
-            f"c{negative} {negative}c {negative.upper()} {CLOCK_COUPLING:g}",
-        ]
+        for pin, sign in ((name, 1), (negative, -1)):
+            source = f"v{pin} {pin}s 0 0" if quiet else \
+                f"b{pin} {pin}s 0 v = {clock_wave(sign * CLOCK_SWING, delay)}"
+            lines += [source,
+                      f"r{pin} {pin}s {pin}c 50",
+                      f"c{pin} {pin}c {pin.upper()} {CLOCK_COUPLING:g}"]
     return "\n".join(lines)
 
 
-def supplies(corner, iref=IREF, vdd_ramp=False):
-    """Supplies and the reference current. vdd may ramp up from 0 V, which starts the CMOS's
-    dynamic nodes in a known state; their operating point with vdd on has no unique answer."""
-    vdd = f"pwl(0 0 {VDD_RAMP:g} {corner.vdd})" if vdd_ramp else f"{corner.vdd}"
+# A current across each interpolator's outputs holds the latch clocks decided in the start and at
+# the run's first point, and is gone 10 ps into the run. Under balanced clocks each CML divider is
+# a two-latch ring, and once VBN is nearly up it oscillates near 9 GHz (CK2 toggled every 108 ps
+# at typical), which no start step follows: the start failed there whatever the solver, the step
+# limit or the integration order. 0.5 mA into the 200 ohm loads is 200 mV differential, which
+# decides the clock driver; with 1 mA an interpolator's load rose 51 mV above vcc at slow_cold,
+# which the operating-point check takes for a fault.
+START_CLOCK_HOLD = 0.5e-3
+
+
+def clock_holds(start, nets=(("xlane.pdn", "xlane.pdp"), ("xlane.pen", "xlane.pep"))):
+    level = f"{START_CLOCK_HOLD:g}" if start else f"pwl(0 {START_CLOCK_HOLD:g} {START_OFFSET_END:g} 0)"
+    return "\n".join(f"istartclock{k} {low} {high} {level}" for k, (low, high) in enumerate(nets))
+
+
+def supplies(corner, iref=IREF):
     return f"""\
 vvcc {VCC} 0 {corner.vcc}
-vvdd {VDD} 0 {vdd}
+vvdd {VDD} 0 {corner.vdd}
 vvss VSS 0 0
 iiref 0 IREF {iref:g}
 riref IREF 0 10meg"""
 
 
+# The operating-point check compares the bias lines with this block, which carries the same
+# 100 uA and drives nothing. Supplies of its own keep it out of the energy figure.
+def reference_bias(corner):
+    return f"""\
+vvccr vccr 0 {corner.vcc}
+vvddr vddr 0 {corner.vdd}
+iirefr 0 irefr {IREF:g}
+xbiasref irefr vbnr vblr vcasr vtermr vccr vddr 0 bias"""
+
+
 # Gear integration: with the trapezoidal rule the lane's transient rang and took about three
-# times the Newton iterations a time point. rshunt gives the dynamic CMOS nodes a defined
-# level at the operating point (1 Gohm, 2 us on a few fF).
-OPTIONS = ".options method=gear rshunt=1e9"
+# times the Newton iterations a time point. KLU solves the lane 1.5 times faster than the default
+# solver; it takes a .nodeset on a node that only OSDI devices touch only with rshunt, which at
+# 1 Gohm (2 us on a few fF) holds the dynamic CMOS nodes without moving any bias line.
+OPTIONS = ".options method=gear rshunt=1e9 klu"
 
 
-def deck(corner, title, body):
+def deck(corner, title, body, netlist_path=None):
     return f"""* {title} at {corner.name}
 .include "{corner.header}"
-.include "{corner.netlist}"
+.include "{netlist_path or corner.netlist}"
 .include "{CHANNEL}"
+.include "{DFE}"
+.include "{LANE}"
 {OPTIONS}
 {body}
 .end
@@ -279,27 +252,157 @@ def write(corner, name, text):
     return path
 
 
-OP_FAILURE = re.compile(r"op failed|operating point|timestep too small|no convergence", re.IGNORECASE)
+# Start. From 0 V the lane's operating point is ill-posed at the slow corners: Newton's first
+# steps put HBT bases far above their collectors and the self-heating model gets NaN, gmin and
+# source stepping fail, and bistable latches under balanced clocks give it more than one answer.
+# So every deck first runs as its own start: every DC source (supplies, IREF, codes and held
+# bench levels) ramped up from 0 V in START_RAMP with `uic`, clocks and pattern sources held at
+# their first value, no transmitter, until the slowest line (VBN, 10 kohm into 22 pF) has
+# settled. Its last point is the deck's initial state, from which Newton converges directly.
+#
+# The latch clocks are held decided through the start (clock_holds), so that no divider rings.
+# With 5 ns steps some starts still ended on "Timestep too small" at one corner or another, at a
+# moment that moved with any change to the deck; with 1 ns steps every start of the runs of
+# 2026-12-20 completed. A start that fails all the same is run once more with self-heating off in
+# every HBT; its thermal nodes then take no initial state, and the deck's own first solution heats
+# every device at the start's voltages.
+START_RAMP = 5e-9
+START_STOP = 1.5e-6
+START_STEP = 1e-9
 
 
-def run_deck(corner, name, title, body):
-    """Writes and runs deck NAME.sp and reads NAME.raw.
+def without_self_heating(text):
+    """The netlist with self-heating off (selft=0) in every npn13G2 that has it on."""
+    lines = []
+    for line in text.splitlines():
+        tokens = line.split()
+        if (len(tokens) > 5 and tokens[0][0] in "xX" and tokens[5].lower() == "npn13g2"
+                and not any(token.lower().startswith("selft=") for token in tokens)):
+            line += " selft=0"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
 
-    Where the operating point fails with the starting guesses, the deck runs once more without
-    them: at slow_hot the clock path at PI code 0 failed with them and converged from 0 V.
+
+def start_netlist(corner):
+    path = corner.folder / "start_cells.spice"
+    if not path.is_file():
+        path.write_text(without_self_heating(corner.netlist.read_text()))
+    return path
+
+
+def thermal_nodes(corner, top_lines):
+    """The thermal node of every HBT below the top-level lines, which the start leaves cold."""
+    return {f"{device.path}.t" for device in hbts(corner, top_lines)}
+
+
+def start_analysis():
+    return f".tran {START_STEP:g} {START_STOP:g} {START_STOP - 2 * START_STEP:g} {START_STEP:g} uic"
+
+
+DC_SOURCE = re.compile(r"^([vi]\S*\s+\S+\s+\S+\s+)(?:dc\s+)?([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
+
+
+def ramped(text):
+    """Every DC source of a start deck ramped up from 0 with the supplies, so that no bench level
+    stands on a lane node before its supply does."""
+    lines = []
+    for line in text.splitlines():
+        match = DC_SOURCE.match(line)
+        if match and float(match.group(2)) != 0:
+            line = f"{match.group(1)}pwl(0 0 {START_RAMP:g} {match.group(2)})"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def driven_nets(body):
+    """Nets that a voltage source of the deck holds, which take no nodeset."""
+    nets = set()
+    for line in body.splitlines():
+        tokens = line.lower().split()
+        if len(tokens) >= 3 and tokens[0][0] in "vbe":
+            nets.update(tokens[1:3])
+    return nets
+
+
+def initial_state(state, analysis, skip=()):
+    """The start's last point as .ic lines of a transient, or as .nodeset lines of an operating point.
+
+    A transient's first point then holds every such node at its start value, and only the
+    devices' internal nodes and the nets that a source drives or the start lacks are solved.
+    ngspice's own internal nodes cannot be named.
     """
+    keyword = ".ic" if analysis.startswith(".tran") else ".nodeset"
+    return "\n".join(f"{keyword} v({node})={volts:.6g}" for node, volts in sorted(state.items())
+                     if "#" not in node and node not in skip and node not in SUPPLY_NETS)
+
+
+def run_start(corner, name, title, text):
+    """Runs the start of deck NAME from the start form of its text.
+
+    Returns its raw plot and whether it ran with self-heating off, after a failure with it on.
+    """
+    start_text = ramped(f"{reference_bias(corner)}\n{text}\n{start_analysis()}")
+    failures = []
+    for cold, suffix, netlist_path in ((False, "start", corner.netlist), (True, "start_cold", None)):
+        netlist_path = netlist_path or start_netlist(corner)
+        path = write(corner, f"{name}_{suffix}.sp", deck(corner, f"{title}, {suffix.replace('_', ' ')}",
+                                                         start_text, netlist_path))
+        raw_path = corner.folder / f"{name}_{suffix}.raw"
+        try:
+            spice.run(path, raw_path)
+        except MeasureError as error:
+            failures.append(str(error))
+            continue
+        return read_raw(raw_path), cold
+    raise MeasureError(f"{name}: the start failed with self-heating on and off: {'; '.join(failures)}")
+
+
+def check_operating_point(corner, path, values, top_lines, prefixes=("",)):
+    """The operating-point check of a running deck; raises on the first faults."""
+    faults = opcheck.check(values, collectors(corner, top_lines), corner.vcc, "running", prefixes)
+    if faults:
+        raise MeasureError(f"{path}: operating point fails its check: {'; '.join(faults[:4])}")
+
+
+def check_saves(corner, top_lines, prefixes=("",)):
+    """What the operating-point check reads: HBT collectors, the bias lines and their reference."""
+    lines = [f"{prefix}{line}" for prefix in prefixes for line in opcheck.LINES]
+    lines += [line + opcheck.REFERENCE_SUFFIX for line in opcheck.LINES]
+    nodes = sorted({node for _, node in collectors(corner, top_lines)} - {"0"})
+    return [f"v({node})" for node in nodes + lines]
+
+
+def run_deck(corner, name, title, body, top_lines, analysis, saves=(), prefixes=("",)):
+    """Starts deck NAME from its own supply ramp, runs it, reads NAME.raw and checks its operating point.
+
+    body(start) gives the deck's circuit and sources, in the start's form or the run's. top_lines
+    are its instance lines of lane blocks, whose HBT collectors and bias lines the check reads at
+    the first point of the run, which a transient takes from the start.
+    """
+    start, cold = run_start(corner, name, title, body(True))
+    settled = opcheck.point(start, -1)
+    reference = reference_bias(corner)
+    text = body(False)
+    saved = list(saves) + check_saves(corner, top_lines, prefixes)
+    save_lines = "\n".join(".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8))
+    skip = driven_nets(reference + "\n" + text) | (thermal_nodes(corner, top_lines) if cold else set())
+    guesses = initial_state(settled, analysis, skip)
+    path = write(corner, f"{name}.sp", deck(corner, title, f"{reference}\n{text}\n{guesses}\n{save_lines}\n{analysis}"))
     raw_path = corner.folder / f"{name}.raw"
-    path = write(corner, f"{name}.sp", deck(corner, title, body))
-    try:
-        spice.run(path, raw_path)
-    except MeasureError as error:
-        lines = body.splitlines()
-        plain = [line for line in lines if not line.startswith(".nodeset")]
-        if len(plain) == len(lines) or not OP_FAILURE.search(str(error)):
-            raise
-        path = write(corner, f"{name}.sp", deck(corner, f"{title}, no starting guesses", "\n".join(plain)))
-        spice.run(path, raw_path)
-    return read_raw(raw_path)
+    spice.run(path, raw_path)
+    raw = read_raw(raw_path)
+    check_operating_point(corner, path.name, opcheck.point(raw, 0), top_lines, prefixes)
+    return raw
+
+
+def collectors(corner, top_lines):
+    """(device path, collector node) of every HBT below the top-level lines."""
+    return [(device.path, device.terminals["c"]) for device in hbts(corner, top_lines)]
+
+
+def hbts(corner, top_lines):
+    text = corner.netlist.read_text() + "\n" + DFE.read_text() + "\n" + LANE.read_text()
+    return netlist.devices(text, top_lines, ["npn13g2"], source=f"{corner.netlist}, {DFE} and {LANE}")
 
 
 # Characterisation: pulse at the latch D input
@@ -316,8 +419,7 @@ def pulse_response(corner):
     flipped[PULSE_BIT] ^= 1
     ones, zeros = (bits, flipped) if bits[PULSE_BIT] else (flipped, bits)
     cm = corner.vcc - 1.0
-    front = ['xpadp', 'xpadn', 'xterm', 'xbias', 'xctle', 'xsume', 'xsumo', 'xdte', 'xdto',
-             'xfbmux', 'xiird', 'xiirdac', 'xiirf', 'xlde', 'xldo', 'xlee', 'xleo']
+    front = ['xpadp', 'xpadn', 'xterm', 'xbias', 'xctle', 'xdfe', 'xlde', 'xldo', 'xlee', 'xleo']
     held = []
     for copy in ("", "_b"):
         held += [f"vckdp{copy} ckdp{copy} 0 {cm + 0.15:.4f}", f"vckdn{copy} ckdn{copy} 0 {cm - 0.15:.4f}",
@@ -329,24 +431,24 @@ def pulse_response(corner):
     codes = "\n".join(code_sources(prefix, value, width, corner.vdd, copy)
                       for copy in ("", "_b")
                       for prefix, value, width in (("TC", 16, 5), ("DTC", 0, 5), ("IIRC", 0, 5), ("TAUC", 0, 3)))
-    body = f"""{transmitter.transmitter_lines('txone', ones, UI, transmitter.EDGE, TX_DELAY)}
+    def body(start):
+        transmitters = "" if start else f"""{transmitter.transmitter_lines('txone', ones, UI, transmitter.EDGE, TX_DELAY)}
 {transmitter.transmitter_lines('txzero', zeros, UI, transmitter.EDGE, TX_DELAY)}
 xtx txp txn txone
 xch txp txn RXP RXN channel
 xtx_b txp_b txn_b txzero
-xch_b txp_b txn_b rxp_b rxn_b channel
+xch_b txp_b txn_b rxp_b rxn_b channel"""
+        return f"""{transmitters}
 {supplies(corner)}
 iiref_b 0 iref_b {IREF:g}
 riref_b iref_b 0 10meg
 {front_lines}
-{start_state(corner, front_lines.splitlines())}
 {codes}
 * latch clocks held, DT inputs held: the taps are at code 0
-{held}
-.save v(sep) v(sen) v(sep_b) v(sen_b) v(ctp) v(ctn)
-.tran 2p {PULSE_STOP:g}
-"""
-    raw = run_deck(corner, "pulse", "pulse response", body)
+{held}"""
+
+    raw = run_deck(corner, "pulse", "pulse response", body, front_lines.splitlines(), f".tran 2p {PULSE_STOP:g}",
+                   ["v(sep)", "v(sen)", "v(sep_b)", "v(sen_b)", "v(ctp)", "v(ctn)"])
     t = raw.time
     pulse = (raw.vector("v(sep)") - raw.vector("v(sen)")) - (raw.vector("v(sep_b)") - raw.vector("v(sen_b)"))
     launch = TX_DELAY + PULSE_BIT * UI
@@ -375,40 +477,67 @@ riref_b iref_b 0 10meg
 # The data clock path with every load that CKD drives, and the edge interpolator as the clock
 # receivers' second load; the edge clock driver and the edge latches are left out.
 CLOCK_PART = ['xbias', 'xclkin', 'xpid', 'xpie', 'xckd', 'xlde', 'xldo', 'xlre', 'xlro',
-              'xlee1', 'xlee2', 'xleo1', 'xleo2', 'xfbmux', 'xdiv1']
+              'xlee1', 'xlee2', 'xleo1', 'xleo2', 'xdfe', 'xdiv1']
+
+
+def stepped_code_lines(prefix, codes, changes, vdd, start):
+    """B-sources of the interpolator lines that take each code in turn, the next at each of `changes`."""
+    lines = [lane_codes.pi_lines(code) for code in codes]
+    signals = [(f"{prefix}I", [line[0] for line in lines]), (f"{prefix}Q", [line[1] for line in lines])]
+    signals += [(f"{prefix}{j}", [line[2][j] for line in lines]) for j in range(lane_codes.PI_CELLS)]
+    sources = []
+    for net, levels in signals:
+        if start:
+            wave = f"{vdd * levels[0]:g}"
+        else:
+            knots = [(0.0, levels[0])]
+            for k, change in enumerate(changes, 1):
+                knots += [(change - CODE_EDGE / 2, levels[k - 1]), (change + CODE_EDGE / 2, levels[k])]
+            wave = transmitter.behavioural_pwl([(time, vdd * level) for time, level in knots])
+        sources.append(f"b{net.lower()} {net} 0 v = {wave}")
+    return "\n".join(sources)
 
 
 def clock_instants(corner):
-    """Rising CKD instants (mod 200 ps) at the data latches for CLOCK_CODES."""
-    cm = corner.vcc - 0.12
-    instants = {}
-    for code in CLOCK_CODES:
-        body = f"""{supplies(corner)}
-{clock_sources()}
-{part(CLOCK_PART)}
-{start_state(corner, part(CLOCK_PART).splitlines())}
-{pi_sources('PD', code, corner.vdd)}
-{pi_sources('PE', (code + 16) % 64, corner.vdd)}
-* latch inputs held at the summer's level, edge latch outputs at L1
-vsep sep 0 {cm - 0.1:.4f}
-vsen sen 0 {cm - 0.2:.4f}
-vsop sop 0 {cm - 0.1:.4f}
-vson son 0 {cm - 0.2:.4f}
+    """Rising CKD instants (mod 200 ps) at the data latches for CLOCK_CODES.
+
+    One transient steps the data interpolator through the codes, the first held CLOCK_SETTLE
+    longer while the clock coupling settles, with the edge interpolator 16 codes ahead. The last
+    rising edge before each change gives that code's instant.
+    """
+    clock_lines = part(CLOCK_PART)
+    edge_codes = [(code + 16) % 64 for code in CLOCK_CODES]
+    ends = [CLOCK_SETTLE + (k + 1) * CLOCK_HOLD for k in range(len(CLOCK_CODES))]
+
+    def body(start):
+        return f"""{supplies(corner)}
+{clock_sources(quiet=start)}
+{clock_holds(start, (("pdn", "pdp"), ("pen", "pep")))}
+{clock_lines}
+{stepped_code_lines('PD', CLOCK_CODES, ends[:-1], corner.vdd, start)}
+{stepped_code_lines('PE', edge_codes, ends[:-1], corner.vdd, start)}
+{code_sources('DTC', 0, 5, corner.vdd)}
+{code_sources('IIRC', 0, 5, corner.vdd)}
+{code_sources('TAUC', 0, 3, corner.vdd)}
+* summer inputs held at the CTLE's level, edge latch outputs at L1
+vctp ctp 0 {corner.vcc - CTLE_DROP:.4f}
+vctn ctn 0 {corner.vcc - CTLE_DROP - 0.1:.4f}
 veep eep 0 {corner.vcc:.4f}
 veen een 0 {corner.vcc - 2 * L1_SWING:.4f}
 veop eop 0 {corner.vcc:.4f}
-veon eon 0 {corner.vcc - 2 * L1_SWING:.4f}
-.save v(ckdp) v(ckdn)
-.tran 2p {CLOCK_STOP:g}
-"""
-        raw = run_deck(corner, f"clock{code}", f"clock path at code {code}", body)
-        t = raw.time
-        ckd = raw.vector("v(ckdp)") - raw.vector("v(ckdn)")
-        rising = timing.crossings(t, ckd, 0.0, +1)
-        rising = rising[rising > CLOCK_STOP - 3 * PERIOD]
-        if rising.size < 2:
+veon eon 0 {corner.vcc - 2 * L1_SWING:.4f}"""
+
+    raw = run_deck(corner, "clock", "clock path, stepped codes", body, clock_lines.splitlines(),
+                   f".tran 2p {ends[-1]:g}", ["v(ckdp)", "v(ckdn)"])
+    t = raw.time
+    ckd = raw.vector("v(ckdp)") - raw.vector("v(ckdn)")
+    rising = timing.crossings(t, ckd, 0.0, +1)
+    instants = {}
+    for code, end in zip(CLOCK_CODES, ends):
+        inside = rising[(rising > end - 2.5 * PERIOD) & (rising < end - CODE_EDGE)]
+        if inside.size < 2:
             raise MeasureError(f"clock path at code {code}: CKD does not toggle")
-        instants[code] = float(rising[-1] % PERIOD)
+        instants[code] = float(inside[-1] % PERIOD)
     return instants
 
 
@@ -431,11 +560,11 @@ def pick_pi_code(instants, peak_time):
 
 # Characterisation: DT and IIR responses at the sampling instants
 
-TAP_PART = ['xsume', 'xsumo', 'xdte', 'xdto', 'xfbmux', 'xiird', 'xiirdac', 'xiirf']
+TAP_PART = ['xdfe']
 
 
 def bench_clock(start, stop, common, swing):
-    """PWL texts of a differential bench clock with 30 ps edges, rising at start + k * 200 ps."""
+    """Knots of a differential bench clock with 30 ps edges, rising at start + k * 200 ps."""
     points = [(0.0, -1.0)]
     rise = start
     while rise - PERIOD / 2 < stop:
@@ -443,15 +572,20 @@ def bench_clock(start, stop, common, swing):
             if centre - CLOCK_EDGE / 2 > 0:
                 points += [(centre - CLOCK_EDGE / 2, -level), (centre + CLOCK_EDGE / 2, level)]
         rise += PERIOD
-    positive = transmitter.pwl_text([(time, common + swing * level) for time, level in points])
-    negative = transmitter.pwl_text([(time, common - swing * level) for time, level in points])
+    positive = [(time, common + swing * level) for time, level in points]
+    negative = [(time, common - swing * level) for time, level in points]
     return positive, negative
 
 
 def held_pulse(on, off, high, low):
-    """PWL text of a level that is high from on to off, with 20 ps edges."""
-    return transmitter.pwl_text([(0.0, low), (on - 10e-12, low), (on + 10e-12, high),
-                                 (off - 10e-12, high), (off + 10e-12, low)])
+    """Knots of a level that is high from on to off, with 20 ps edges."""
+    return [(0.0, low), (on - 10e-12, low), (on + 10e-12, high), (off - 10e-12, high), (off + 10e-12, low)]
+
+
+def pwl_source(name, net, points, start):
+    """A PWL bench source, or in the start its first level."""
+    wave = f"{points[0][1]:g}" if start else transmitter.pwl_text(points)
+    return f"{name} {net} 0 {wave}"
 
 
 def tap_responses(corner, pulse):
@@ -467,32 +601,35 @@ def tap_responses(corner, pulse):
     n0 = 4
     decision = first_rise + n0 * PERIOD
     stop = decision + (TAP_POSTCURSORS + 2) * UI + 37e-12
-
-    def step_pair(net, copy, on, off):
-        return (f"v{net}p{copy} {net}p{copy} 0 {held_pulse(on, off, high, low)}\n"
-                f"v{net}n{copy} {net}n{copy} 0 {held_pulse(on, off, low, high)}")
-
     ck_positive, ck_negative = bench_clock(first_rise, stop, corner.vcc - 1.0, LATCH_CLOCK_SWING)
     cases = [("dt", FULL_CODE, 0, 0)] + [(f"iir{tau}", 0, FULL_CODE, tau) for tau in range(TAU_CODES)]
-    lines = [supplies(corner), part(["xbias"]), start_state(corner, part(["xbias"]).splitlines())]
-    for name, dt_code, iir_code, tau in cases:
-        copy = "_" + name
-        lines.append(part(TAP_PART, copy, BIAS_NETS))
-        lines.append(start_state(corner, part(TAP_PART, copy, BIAS_NETS).splitlines()))
-        for prefix, value, width in (("DTC", dt_code, 5), ("IIRC", iir_code, 5), ("TAUC", tau, 3)):
-            lines.append(code_sources(prefix, value, width, corner.vdd, copy))
-        lines.append(f"vckdp{copy} ckdp{copy} 0 {ck_positive}\nvckdn{copy} ckdn{copy} 0 {ck_negative}")
-        lines.append(f"vctp{copy} ctp{copy} 0 {pulse['ctle_cm']:.4f}\nvctn{copy} ctn{copy} 0 {pulse['ctle_cm']:.4f}")
-        # latch D even decides 1 at the decision instant and tracks the next 0 a UI later
-        lines.append(step_pair("de", copy, decision + 20e-12, decision + UI + 20e-12))
-        lines.append(f"vdop{copy} dop{copy} 0 {low}\nvdon{copy} don{copy} 0 {high}")
-        # latch R even holds it for two UI and feeds the odd summer's DT pair
-        lines.append(step_pair("re", copy, decision + 35e-12, decision + PERIOD + 35e-12))
-        lines.append(f"vrop{copy} rop{copy} 0 {low}\nvron{copy} ron{copy} 0 {high}")
-    saves = " ".join(f"v(se{p}_{name}) v(so{p}_{name})" for name, *_ in cases for p in "pn")
-    lines.append(f".save {saves}")
-    lines.append(f".tran 2p {stop:g}")
-    raw = run_deck(corner, "taps", "tap responses", "\n".join(lines))
+    top_lines = part(["xbias"]).splitlines()
+    for name, *_ in cases:
+        top_lines += part(TAP_PART, "_" + name, BIAS_NETS).splitlines()
+
+    def step_pair(net, copy, on, off, start):
+        return (pwl_source(f"v{net}p{copy}", f"{net}p{copy}", held_pulse(on, off, high, low), start) + "\n"
+                + pwl_source(f"v{net}n{copy}", f"{net}n{copy}", held_pulse(on, off, low, high), start))
+
+    def body(start):
+        lines = [supplies(corner)] + top_lines
+        for name, dt_code, iir_code, tau in cases:
+            copy = "_" + name
+            for prefix, value, width in (("DTC", dt_code, 5), ("IIRC", iir_code, 5), ("TAUC", tau, 3)):
+                lines.append(code_sources(prefix, value, width, corner.vdd, copy))
+            lines.append(pwl_source(f"vckdp{copy}", f"ckdp{copy}", ck_positive, start))
+            lines.append(pwl_source(f"vckdn{copy}", f"ckdn{copy}", ck_negative, start))
+            lines.append(f"vctp{copy} ctp{copy} 0 {pulse['ctle_cm']:.4f}\nvctn{copy} ctn{copy} 0 {pulse['ctle_cm']:.4f}")
+            # latch D even decides 1 at the decision instant and tracks the next 0 a UI later
+            lines.append(step_pair("de", copy, decision + 20e-12, decision + UI + 20e-12, start))
+            lines.append(f"vdop{copy} dop{copy} 0 {low}\nvdon{copy} don{copy} 0 {high}")
+            # latch R even holds it for two UI and feeds the odd summer's DT pair
+            lines.append(step_pair("re", copy, decision + 35e-12, decision + PERIOD + 35e-12, start))
+            lines.append(f"vrop{copy} rop{copy} 0 {low}\nvron{copy} ron{copy} 0 {high}")
+        return "\n".join(lines)
+
+    saves = [f"v(s{parity}{p}_{name})" for name, *_ in cases for parity in "eo" for p in "pn"]
+    raw = run_deck(corner, "taps", "tap responses", body, top_lines, f".tran 2p {stop:g}", saves)
     t = raw.time
 
     def response(name):
@@ -540,6 +677,8 @@ def pick_tap_codes(pulse, dt, iir):
 
 STREAMS = (("rep", "ren"), ("rop", "ron"), ("eap", "ean"), ("ebp", "ebn"))
 STREAM_NAMES = ("even_data", "odd_data", "even_edge", "odd_edge")
+# inputs of the second demultiplexer stage, two a stream
+SECOND_STAGE = tuple((f"s{stream}a{half}p", f"s{stream}a{half}n") for stream in range(4) for half in range(2))
 
 
 def lane_line():
@@ -548,50 +687,60 @@ def lane_line():
 
 
 def lv_devices(corner):
-    text = corner.netlist.read_text() + "\n" + LANE.read_text()
-    return netlist.devices(text, [lane_line()], LV_MODELS, source=f"{corner.netlist} and {LANE}")
+    text = corner.netlist.read_text() + "\n" + DFE.read_text() + "\n" + LANE.read_text()
+    return netlist.devices(text, [lane_line()], LV_MODELS, source=f"{corner.netlist}, {DFE} and {LANE}")
 
 
-def lane_body(corner, codes, bits, devices, iref=IREF, analysis=None):
-    nodes = sorted({node for device in devices for node in device.terminals.values()} - {"0"})
-    saves = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)", "v(xlane.ckdp)", "v(xlane.ckdn)",
-             "v(xlane.ckep)", "v(xlane.cken)", "v(xlane.ck2p)", "v(xlane.ck2n)", "v(ck312)", "i(vvcc)", "i(vvdd)",
-             "v(iref)"]
-    saves += [f"v(xlane.{p})" for pair in STREAMS for p in pair]
-    saves += [f"v(q{i})" for i in range(64)]
-    saves += [f"v({node})" for node in nodes if f"v({node})" not in saves]
-    save_lines = "\n".join(".save " + " ".join(saves[i:i + 8]) for i in range(0, len(saves), 8))
+# A current across the CTLE's outputs decides every latch in the start and at the run's first
+# point, and is gone 10 ps into the run. Without it the summers sit balanced while the bias rises,
+# the latches stay metastable until it tips them at random, and at typical and slow_cold one such
+# start ended on a NaN temperature in an HBT's self-heating. At the CTLE's outputs no coupling
+# capacitor keeps the offset, as the transmitter's would at the pads.
+START_OFFSET = 0.2e-3
+START_OFFSET_END = 10e-12
+# The lane's start holds both interpolators at codes with no sign set. With a sign set, the sign
+# pairs of an interpolator stopped several starts on a NaN temperature while VBL rose (the sign
+# pair of the edge interpolator at typical and slow_cold). The run begins from that state and its
+# interpolators reach their own codes within a nanosecond, long before the first data bits arrive.
+START_PI_CODES = {"pi_data": 0, "pi_edge": 16}
+
+
+def lane_body(corner, codes, bits, start, iref=IREF):
+    """The whole lane with its bench; the start has no transmitter and quiet clocks."""
     loads = "\n".join(f"cq{i} Q{i} 0 {OUTPUT_LOAD:g}" for i in range(64)) + f"\nccq CK312 0 {OUTPUT_LOAD:g}"
-    return f"""{transmitter.transmitter_lines('tx', bits, UI, transmitter.EDGE, TX_DELAY)}
-.include "{LANE}"
+    offset = f"{START_OFFSET:g}" if start else f"pwl(0 {START_OFFSET:g} {START_OFFSET_END:g} 0)"
+    transmitter_lines = "" if start else f"""\
+{transmitter.transmitter_lines('tx', bits, UI, transmitter.EDGE, TX_DELAY)}
 xtx txp txn tx
-xch txp txn RXP RXN channel
+xch txp txn RXP RXN channel"""
+    return f"""{transmitter_lines}
+istart xlane.ctn xlane.ctp {offset}
 {supplies(corner, iref)}
-{clock_sources()}
+{clock_sources(quiet=start)}
+{clock_holds(start)}
 {code_sources('TC', codes['term'], 5, corner.vdd)}
 {code_sources('DTC', codes['dt'], 5, corner.vdd)}
 {code_sources('IIRC', codes['iir'], 5, corner.vdd)}
 {code_sources('TAUC', codes['tau'], 3, corner.vdd)}
-{pi_sources('PD', codes['pi_data'], corner.vdd)}
-{pi_sources('PE', codes['pi_edge'], corner.vdd)}
+{pi_sources('PD', START_PI_CODES['pi_data'] if start else codes['pi_data'], corner.vdd)}
+{pi_sources('PE', START_PI_CODES['pi_edge'] if start else codes['pi_edge'], corner.vdd)}
 {lane_line()}
-{loads}
-{save_lines}
-{analysis}
-"""
+{loads}"""
+
+
+def lane_saves(devices):
+    nodes = sorted({node for device in devices for node in device.terminals.values()} - {"0"})
+    saves = ["v(xlane.sep)", "v(xlane.sen)", "v(xlane.sop)", "v(xlane.son)", "v(xlane.ckdp)", "v(xlane.ckdn)",
+             "v(xlane.ckep)", "v(xlane.cken)", "v(xlane.ck2p)", "v(xlane.ck2n)", "v(xlane.ck4p)", "v(xlane.ck4n)",
+             "v(ck312)", "i(vvcc)", "i(vvdd)", "v(iref)"]
+    saves += [f"v(xlane.{p})" for pair in STREAMS + SECOND_STAGE for p in pair]
+    saves += [f"v(q{i})" for i in range(64)]
+    return saves + [f"v({node})" for node in nodes if f"v({node})" not in saves]
 
 
 def run_lane(corner, codes, bits, devices):
-    # No starting guesses: the lane's operating point converges from 0 V with rshunt, and with
-    # the guesses it needed true gmin stepping at some PI codes.
-    body = lane_body(corner, codes, bits, devices, analysis=f".tran 5p {LANE_STOP:g}")
-    return run_deck(corner, "lane", "lane", body)
-
-
-def iref_off_voltage(corner, codes, bits, devices):
-    """Highest voltage on an lv device at the operating point with vcc and vdd on and IREF absent."""
-    body = lane_body(corner, codes, bits, devices, iref=0, analysis=".op")
-    return max_device_voltage(run_deck(corner, "iref_off", "lane with IREF absent", body), devices)
+    return run_deck(corner, "lane", "lane", lambda start: lane_body(corner, codes, bits, start), [lane_line()],
+                    f".tran {LANE_STEP:g} {LANE_STOP:g}", lane_saves(devices), prefixes=("xlane.",))
 
 
 def output_words(raw, vdd):
@@ -688,19 +837,26 @@ def measure_lane(raw, corner, codes, bits, pulse, devices):
     figures["icc_ma"] = 1e3 * float(-raw.vector("i(vvcc)")[window].mean())
     figures["idd_ma"] = 1e3 * float(-raw.vector("i(vvdd)")[window].mean())
 
-    # first demultiplexer stage: captures on both CK2 edges
+    # demultiplexer stages: each captures on both edges of its clock
     ck2 = raw.vector("v(xlane.ck2p)") - raw.vector("v(xlane.ck2n)")
-    captures = timing.crossings(t, ck2, 0.0, 0)
-    captures = captures[(captures > SETTLE) & (captures < last)]
-    for name, (p, n) in zip(STREAM_NAMES, STREAMS):
+    ck4 = raw.vector("v(xlane.ck4p)") - raw.vector("v(xlane.ck4n)")
+    stages = [(name, pair, ck2, "") for name, pair in zip(STREAM_NAMES, STREAMS)]
+    stages += [(f"{STREAM_NAMES[k // 2]}_{k % 2}", pair, ck4, "2") for k, pair in enumerate(SECOND_STAGE)]
+    for name, (p, n), clock, stage in stages:
+        captures = timing.crossings(t, clock, 0.0, 0)
+        captures = captures[(captures > SETTLE) & (captures < last)]
         stream = raw.vector(f"v(xlane.{p})") - raw.vector(f"v(xlane.{n})")
         setup, hold = stream_margins(name, timing.crossings(t, stream, 0.0, 0), captures)
-        figures[f"capture_setup_{name}_ps"] = 1e12 * setup
-        figures[f"capture_hold_{name}_ps"] = 1e12 * hold
+        figures[f"capture{stage}_setup_{name}_ps"] = 1e12 * setup
+        figures[f"capture{stage}_hold_{name}_ps"] = 1e12 * hold
+    for stage in ("", "2"):
+        for side in ("setup", "hold"):
+            figures[f"capture{stage}_{side}_min_ps"] = min(
+                value for key, value in figures.items() if key.startswith(f"capture{stage}_{side}_"))
 
     # latch clock edges
     cke = raw.vector("v(xlane.ckep)") - raw.vector("v(xlane.cken)")
-    for name, clock in (("ckd", ckd), ("cke", cke)):
+    for name, clock in (("ckd", ckd), ("cke", cke), ("ck2", ck2), ("ck4", ck4)):
         steady = clock[t > SETTLE]
         low, high = np.percentile(steady, 1), np.percentile(steady, 99)
         edges = timing.edge_times_20_80(t[t > SETTLE], steady, low, high, 0)
@@ -732,7 +888,7 @@ def stream_margins(name, changes, captures):
     captures = np.asarray(captures, dtype=float)
     inside = captures[(captures > changes[0]) & (captures < changes[-1])] if changes.size else captures[:0]
     if inside.size < MIN_CAPTURES:
-        raise MeasureError(f"{name}: only {inside.size} first-stage captures lie between changes of the stream")
+        raise MeasureError(f"{name}: only {inside.size} captures lie between changes of the stream")
     return margins.capture_margins(changes, inside)
 
 
@@ -772,6 +928,7 @@ def main():
     try:
         corner = corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
+        devices = lv_devices(corner)
         pulse = pulse_response(corner)
         instants = clock_instants(corner)
         pi_code = pick_pi_code(instants, (TX_DELAY + pulse["peak_delay"]) % PERIOD)
@@ -781,12 +938,8 @@ def main():
                  "pi_data": pi_code, "pi_edge": (pi_code + 16) % 64}
 
         bits = transmitter.prbs7(LANE_BITS)
-        devices = lv_devices(corner)
-        iref_off = iref_off_voltage(corner, codes, bits, devices)
         raw = run_lane(corner, codes, bits, devices)
         figures, notes = measure_lane(raw, corner, codes, bits, pulse, devices)
-        figures["lv_max_v_iref_off"] = iref_off[0]
-        notes.append(f"lv device with the highest voltage with IREF absent: {iref_off[1]} ({iref_off[2]})")
     except MeasureError as error:
         print(f"lane: {error}".replace("=", " "), file=sys.stderr)
         return 1

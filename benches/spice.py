@@ -6,12 +6,13 @@ from pathlib import Path
 
 from measure import MeasureError
 
-# Lines of an ngspice log that make a run worthless
+# Lines of an ngspice log that make a run worthless. KLU's gmin stepping may warn of a singular
+# matrix and then complete: a warning is not a failure, a failed operating point is.
 ERROR = re.compile(
     r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
     r"timestep too small|no such command|is not a valid .* line, ignored|^\s*undefined parameter|"
     r"unable to open input file|could not find a valid modelname|unknown subckt|"
-    r"^\s*too (few|many) parameters for subcircuit|singular matrix|no convergence|"
+    r"^\s*too (few|many) parameters for subcircuit|no convergence|"
     r"transient solution failed|operating point failed",
     re.IGNORECASE,
 )

@@ -62,6 +62,19 @@ def pwl_text(points, per_line=4):
     return "pwl(\n" + "\n".join(lines) + "\n+ )"
 
 
+def behavioural_pwl(points, per_line=4):
+    """Expression of a B-source that follows the same knots as pwl_text, in time.
+
+    A B-source sets no breakpoints, so the simulator's step follows the circuit alone and not
+    every corner of the pattern. Past its last knot a B-source's pwl goes on along the last
+    segment, so a knot one second later holds the last level.
+    """
+    points = list(points) + [(points[-1][0] + 1.0, points[-1][1])]
+    pairs = [f"{time:.12g},{value + 0.0:.6g}" for time, value in points]
+    lines = ["+ " + ", ".join(pairs[i:i + per_line]) for i in range(0, len(pairs), per_line)]
+    return "pwl(time,\n" + ",\n".join(lines) + "\n+ )"
+
+
 def transmitter_lines(name, bits, ui=UI, edge=EDGE, delay=DELAY):
     """SPICE text of the subcircuit `.subckt name OUTP OUTN` that sends `bits` (0 and 1).
 
@@ -69,7 +82,7 @@ def transmitter_lines(name, bits, ui=UI, edge=EDGE, delay=DELAY):
         deck += transmitter_lines("tx", bits, delay=1e-9)
         deck += "xtx txp txn tx\nxch txp txn rxp rxn channel\n"
 
-    Each side is an ideal PWL source (plus or minus 0.4 V open circuit), 50 ohm, 200 fF to
+    Each side is an ideal pattern source (plus or minus 0.4 V open circuit), 50 ohm, 200 fF to
     ground at the pin and a 100 nF board coupling capacitor. OUTP and OUTN are the board side
     of the coupling capacitors and connect straight to the channel's INP and INN. Into a 100 ohm
     differential load the swing is 800 mVppd.
@@ -89,8 +102,8 @@ def transmitter_lines(name, bits, ui=UI, edge=EDGE, delay=DELAY):
     negative = [(time, -value) for time, value in positive]
     return "\n".join([
         f".subckt {name} OUTP OUTN",
-        f"vp srcp 0 {pwl_text(positive)}",
-        f"vn srcn 0 {pwl_text(negative)}",
+        f"bp srcp 0 v = {behavioural_pwl(positive)}",
+        f"bn srcn 0 v = {behavioural_pwl(negative)}",
         f"rp srcp padp {SOURCE_RESISTANCE:g}",
         f"rn srcn padn {SOURCE_RESISTANCE:g}",
         f"cp padp 0 {PIN_CAPACITANCE:g}",

@@ -237,8 +237,11 @@ def test_transmitter_subcircuit():
     text = transmitter.transmitter_lines("tx", [1, 0], delay=1e-9)
     lines = text.splitlines()
     assert lines[0] == ".subckt tx OUTP OUTN" and lines[-1] == ".ends tx"
-    assert "+ 0 0  9.85e-10 0  1.015e-09 0.4  1.085e-09 0.4" in text
-    assert "+ 0 0  9.85e-10 0  1.015e-09 -0.4  1.085e-09 -0.4" in text
+    assert "bp srcp 0 v = pwl(time," in lines
+    assert "+ 0,0, 9.85e-10,0, 1.015e-09,0.4, 1.085e-09,0.4," in text
+    assert "+ 0,0, 9.85e-10,0, 1.015e-09,-0.4, 1.085e-09,-0.4," in text
+    # a B-source's pwl goes on along its last segment, so the last level is held by one more knot
+    assert "1.115e-09,-0.4, 1.00000000112,-0.4\n+ )" in text
     for element in ("rp srcp padp 50", "cp padp 0 2e-13", "cacp padp OUTP 1e-07"):
         assert element in lines
     with pytest.raises(ValueError):

@@ -1,5 +1,4 @@
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -36,7 +35,7 @@ def corner(tmp_path):
     # the project's own cells, as the netlist that signoff writes holds them
     cells = tmp_path / "cells.sp"
     cells.write_text("\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp"))
-                               if path.name != "lane.sp"))
+                               if path.name not in ("lane.sp", "dfe.sp")))
     return lane.Corner("typical", 1.2, 2.5, header, cells, tmp_path)
 
 
@@ -52,9 +51,33 @@ def pulse_vectors(pulse_height):
             "v(ctp)": np.full(t.shape, 2.05), "v(ctn)": np.full(t.shape, 1.95)}
 
 
-def fake_run(vectors, damage=None):
+# A plausible operating point for what a deck saves beyond the given vectors: bias lines and
+# their reference at the same level, every other node (the HBT collectors) at 2.3 V.
+LINE_LEVELS = {"vbn": 0.9, "vbl": 0.5, "vcas": 1.3, "vterm": 1.75}
+
+
+def saved_vectors(deck, vectors, lines=LINE_LEVELS):
+    filled = dict(vectors)
+    points = len(vectors["time"])
+    for line in Path(deck).read_text().splitlines():
+        if not line.startswith(".save "):
+            continue
+        for name in line.split()[1:]:
+            if name in filled or not name.startswith("v("):
+                continue
+            node = name[2:-1].split(".")[-1]
+            if node.endswith("r") and node[:-1] in LINE_LEVELS:
+                level = LINE_LEVELS[node[:-1]]
+            else:
+                level = lines.get(node, 2.3)
+            filled[name] = np.full(points, level)
+    return filled
+
+
+def fake_run(vectors, damage=None, lines=LINE_LEVELS, drop=()):
     def run(deck, raw=None):
-        write_ascii_raw(Path(raw), vectors)
+        filled = saved_vectors(deck, vectors, lines)
+        write_ascii_raw(Path(raw), {name: value for name, value in filled.items() if name not in drop})
         if damage:
             damage(Path(raw))
         return ""
@@ -79,10 +102,9 @@ def test_pulse_without_a_pulse_fails(corner, monkeypatch):
 
 
 def test_missing_waveform_fails(corner, monkeypatch):
-    vectors = pulse_vectors(0.3)
-    del vectors["v(sep)"]
-    monkeypatch.setattr(spice, "run", fake_run(vectors))
-    with pytest.raises(MeasureError, match=r"v\(sep\)"):
+    # the summer output is also a collector, so the operating-point check misses it first
+    monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3), drop=("v(sep)",)))
+    with pytest.raises(MeasureError, match="lacks the collector node 'sep' of xdfe.xsume.xq"):
         lane.pulse_response(corner)
 
 
@@ -248,28 +270,117 @@ def test_eye_plot_refuses_a_folder_without_a_lane_run(tmp_path):
     assert not output.exists()
 
 
-def test_run_deck_retries_without_guesses_only_when_the_operating_point_fails(corner, monkeypatch):
+FRONT = ["xpadp", "xpadn", "xterm", "xbias", "xctle"]
+
+
+def small_body(start):
+    return "v1 a 0 pwl(0 0 5n 1)" if start else "v1 a 0 1"
+
+
+def test_run_deck_starts_from_its_own_ramp_and_saves_what_it_checks(corner, monkeypatch):
     decks = []
 
     def run(deck, raw=None):
-        text = Path(deck).read_text()
-        decks.append(text)
-        if ".nodeset" in text:
-            raise MeasureError(f"ngspice failed on {deck}: Error: Transient op failed, timestep too small")
-        write_ascii_raw(Path(raw), pulse_vectors(0.3))
-        return ""
+        decks.append(Path(deck).read_text())
+        return fake_run(pulse_vectors(0.3))(deck, raw)
 
     monkeypatch.setattr(spice, "run", run)
-    raw = lane.run_deck(corner, "try", "retry case", "v1 a 0 1\n.nodeset v(a)=1\n.tran 1p 1n")
-    assert len(decks) == 2 and ".nodeset" not in decks[1]
+    lines = lane.part(FRONT).splitlines()
+    raw = lane.run_deck(corner, "try", "good case", small_body, lines, ".tran 1p 1n", ["v(sep)"])
     assert "v(sep)" in raw
+    start, run_text = decks
+    assert "pwl(0 0 5n 1)" in start and " uic" in start and "iirefr 0 irefr pwl(0 0 5e-09 0.0001)" in start
+    # the start's last point is the run's first, but for the nets that a source holds
+    assert ".ic v(sep)=" in run_text and ".ic v(a)=" not in run_text
+    # the CTLE's collectors, every bias line and the reference's are saved
+    assert "v(ctp)" in run_text and "v(vbnr)" in run_text and "v(vterm)" in run_text
+    assert "xbiasref irefr vbnr vblr vcasr vtermr" in run_text
 
+
+def test_a_failed_start_runs_again_cold_and_leaves_the_thermal_nodes_to_the_deck(corner, monkeypatch):
+    decks = []
+
+    def run(deck, raw=None):
+        decks.append(Path(deck).read_text())
+        if len(decks) == 1:
+            raise MeasureError(f"ngspice failed on {deck}: doAnalyses: TRAN:  Timestep too small")
+        vectors = dict(pulse_vectors(0.3))
+        vectors["v(xctle.xqp.t)"] = np.full(vectors["time"].shape, 0.0)
+        return fake_run(vectors)(deck, raw)
+
+    monkeypatch.setattr(spice, "run", run)
+    lines = lane.part(FRONT).splitlines()
+    lane.run_deck(corner, "try", "good case", small_body, lines, ".tran 1p 1n", ["v(sep)", "v(xctle.xqp.t)"])
+    warm, cold_start, run_text = decks
+    cold = corner.folder / "start_cells.spice"
+    assert f'.include "{corner.netlist}"' in warm and f'.include "{cold}"' in cold_start
+    assert f'.include "{corner.netlist}"' in run_text
+    assert "xqp OUTN INP ep VSS npn13G2 selft=0" in cold.read_text()
+    assert ".ic v(xctle.xqp.t)" not in run_text and ".ic v(sep)=" in run_text
+
+
+def test_clock_holds_decide_the_clocks_in_the_start_and_let_go_in_the_run():
+    assert lane.clock_holds(True).splitlines() == ["istartclock0 xlane.pdn xlane.pdp 0.0005",
+                                                  "istartclock1 xlane.pen xlane.pep 0.0005"]
+    assert lane.clock_holds(False, (("pdn", "pdp"),)) == "istartclock0 pdn pdp pwl(0 0.0005 1e-11 0)"
+
+
+def test_without_self_heating_touches_only_hbts_that_have_it_on():
+    text = "xq1 c b e s npn13G2 Nx=2\nxq2 c b e s npn13G2 selft=0\nxm1 d g s b sg13_lv_nmos w=1u\n"
+    assert lane.without_self_heating(text).splitlines() == [
+        "xq1 c b e s npn13G2 Nx=2 selft=0", "xq2 c b e s npn13G2 selft=0", "xm1 d g s b sg13_lv_nmos w=1u"]
+
+
+def test_run_deck_fails_a_garbled_operating_point(corner, monkeypatch):
+    lines = lane.part(FRONT).splitlines()
+    garbled = dict(LINE_LEVELS, vbn=3.16)
+    monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3), lines=garbled))
+    with pytest.raises(MeasureError, match="operating point fails its check: vbn at 3.160 V"):
+        lane.run_deck(corner, "try", "garbled case", small_body, lines, ".tran 1p 1n")
+    vectors = pulse_vectors(0.3)
+    vectors["v(ctp)"] = np.full(vectors["time"].shape, 2.7)
+    monkeypatch.setattr(spice, "run", fake_run(vectors))
+    with pytest.raises(MeasureError, match="collector .* at 2.700 V"):
+        lane.run_deck(corner, "try", "collector case", small_body, lines, ".tran 1p 1n")
+
+
+def test_run_deck_passes_simulation_failures_on(corner, monkeypatch):
     def broken(deck, raw=None):
         raise MeasureError(f"ngspice failed on {deck}: unknown subckt: nosuchcell")
 
     monkeypatch.setattr(spice, "run", broken)
-    with pytest.raises(MeasureError, match="unknown subckt"):
-        lane.run_deck(corner, "try", "broken case", "v1 a 0 1\n.nodeset v(a)=1\n.tran 1p 1n")
+    with pytest.raises(MeasureError, match="start failed with self-heating on and off: .*unknown subckt"):
+        lane.run_deck(corner, "try", "broken case", small_body, lane.part(FRONT).splitlines(), ".tran 1p 1n")
+
+
+def test_initial_state_skips_internal_nodes_supplies_and_driven_nets():
+    state = {"xctle.ep": 0.85, "ctp": 1.95, "vccpin": 2.5, "n.xctle.xtp.nsg13_hv_nmos#noi": 0.1, "a": 1.0}
+    text = lane.initial_state(state, ".tran 1p 1n", {"a"})
+    assert text.splitlines() == [".ic v(ctp)=1.95", ".ic v(xctle.ep)=0.85"]
+    assert lane.initial_state({"ctp": 1.95}, ".op") == ".nodeset v(ctp)=1.95"
+
+
+def test_driven_nets_take_no_nodeset():
+    body = "vctp ctp 0 1.9\nbckip ckips 0 v = 0\nrckip ckips ckipc 50\nxctle a b ctp ctn vbn vccpin vss ctle"
+    assert lane.driven_nets(body) == {"ctp", "0", "ckips"}
+
+
+def test_stepped_code_lines_follow_the_interpolator_code():
+    text = lane.stepped_code_lines("PD", [0, 16], [1e-9], 1.2, False).replace("\n+ ", " ")
+    lines = {line.split()[1]: line for line in text.splitlines()}
+    # code 0 has no cell on Q, code 16 all of them; neither sign is set. The last level is held
+    # by a knot one second on, because a B-source's pwl goes on along its last segment.
+    assert lines["PD0"].endswith("pwl(time, 0,0, 9.75e-10,0, 1.025e-09,1.2, 1.00000000103,1.2 )")
+    assert lines["PDI"].endswith("pwl(time, 0,0, 9.75e-10,0, 1.025e-09,0, 1.00000000103,0 )")
+    start = lane.stepped_code_lines("PD", [16, 0], [1e-9], 1.2, True)
+    assert "bpd15 PD15 0 v = 1.2" in start.splitlines()
+
+
+def test_clock_wave_starts_at_its_mean_and_rises_at_its_delay():
+    wave = lane.clock_wave(0.15, 50e-12)
+    assert wave.startswith("time < 5e-11 ? 0 : 0.15*pwl((time - 5e-11)")
+    # rising through zero at the delay, falling through zero half a period later
+    assert wave.endswith("0,0, 1.5e-11,1, 8.5e-11,1, 1.15e-10,-1, 1.85e-10,-1, 2e-10,0)")
 
 
 def test_stream_margins_skip_captures_after_the_last_change():
@@ -285,7 +396,7 @@ def test_stream_margins_skip_captures_after_the_last_change():
 
 
 def test_stream_margins_refuse_a_stream_that_hardly_changes():
-    with pytest.raises(MeasureError, match="only 1 first-stage captures"):
+    with pytest.raises(MeasureError, match="only 1 captures"):
         lane.stream_margins("odd_edge", [1e-9, 2e-9], np.linspace(0.5e-9, 3e-9, 6))
     with pytest.raises(MeasureError, match="only 0"):
         lane.stream_margins("odd_edge", [], [1e-9])

@@ -98,3 +98,83 @@ Second reading
      - medium
      - The three rules run together, the correction is applied only after all three have settled, and it is removed and the DT rule restarted whenever the IIR amplitude or time constant must move again.
      - Not built yet (the logic). The rule stands in the logic's description (Logic, section Adaptation and the data-tap correction), and the case on the pending list.
+
+Review of the first lane
+------------------------
+
+The landed lane was read again as a design review would read it: every netlist and bench, the taps and latch benches at slow_cold, a bisection of the slow-corner operating point and a profile of the lane deck. Findings R1 to R8 came from that reading. The plan was then revised and read once more, which added P1 to P5. Each row names its fix and the test or run that covers it in this release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The lane does not start at slow_hot and slow_cold. The cause is numerical: nodes that only rshunt holds, latches that are bistable under balanced clocks, and Newton's first steps from 0 V, which drive the self-heating of an HBT to NaN.
+     - high
+     - Idle interpolator sides and off DAC cells keep a DC path (bleeds of 1 to 3 uA). Every deck of the lane bench starts from its own supply ramp from 0 V with ``uic``, runs until VBN has settled and takes that run's last point as its initial state (``.ic``) under KLU with rshunt of 1 Gohm. Metastable latches and interpolator sign pairs ended starts on a NaN temperature, so a current of 0.2 mA across the CTLE outputs decides every latch during the start, the interpolators start at codes with no sign set, and self-heating is off in pi and clkdrv. Under balanced clocks the CML dividers oscillate near 9 GHz once VBN is nearly up, which no start step follows, so the start holds the latch clocks decided with a current across each interpolator's outputs and takes steps of at most 1 ns; a start that fails all the same runs once more with self-heating off in every HBT. See doc/notes/lane-slow-corner-operating-point.md.
+     - The lane bench at all four corners in CI (``prbs_errors``, ``prbs_bits``, ``eye_height``). The bench's own tests cover the start deck and the initial conditions (tests/test_lane_bench.py).
+   * - R2
+     - A source-stepped operating point with VBN at 3.16 V (above vcc) and VBL at 1.38 V passed unnoticed.
+     - high
+     - Every deck checks its operating point and fails outside it: each bias line it holds within 5% of a reference bias block at the same corner, every HBT collector within its rails, and VBN and VBL under 0.1 V in an off state. The lane bench checks its own decks, and every plain deck runs benches/opcheck.py after it.
+     - tests/test_measure_opcheck.py, with the garbled slow_cold point as a case. The check caught a real second solution of the frontend deck (VTERM at 0.19 V), see doc/notes/frontend-operating-point.md.
+   * - R3
+     - The lane bench takes 32 to 48 CPU minutes a corner against 15, and CI 49 to 67 minutes.
+     - high
+     - KLU, breakpoint-free bench sources (B-sources for the clocks and the transmitter), a CMOS demultiplexer with fewer transistors, the PI instants from one transient that steps the code, and no operating point with IREF absent in the lane bench (the power_up bench holds it). KLU's singular-matrix warning is no longer taken for a failure.
+     - The lane bench prints ``cpu_minutes`` at every corner, and .ci/run prints its CPU and wall minutes.
+   * - R4
+     - sg13_lv devices see 1.48 V (typical) and 1.56 V (fast_cold) in demux_cmos and clkdiv_cmos, and an off lv plate switch of iir_filter follows vcc to 2.4 V at power-up.
+     - high
+     - A CMOS demultiplexer whose nodes stay within the rails, and hv plate switches with level shifters and plate holds in iir_filter. The power_up bench ramps vcc with vdd on and vdd with vcc on on every block with lv devices beside vcc nets, and takes the operating point with IREF absent.
+     - Rows ``lane_lv_max``, ``power_up_lv_max`` and ``lv_max_iref_off`` at every corner. The circuit fault iir_switch_lv (tests/faults) must fail ``power_up_lv_max``.
+   * - R5
+     - The DT loop was measured only with a well-resolved decision and a stiff source.
+     - medium
+     - The dt_loop bench: the dfe with latches D, R and E of both parities and the lane's clock drivers, the input trimmed to 5 mV at the sampling edge.
+     - Row ``dt_loop_delay`` (90 ps) at every corner, with ``dt_residual_pct``.
+   * - R6
+     - The DT pair and the IIR cascodes are forward-biased by 0.39 to 0.40 V against 0.3 V.
+     - medium
+     - The DT bases and the IIR cascode bases sit about 6% below the latch output and vcc, set by rppd dividers, with 100 fF across the upper resistor of the DT input.
+     - A DC run of 32 overdriven states at the four corners, recorded in doc/notes/taps-iir-pair-headroom.md (worst 0.27 V of forward bias, 1.50 V of Vce). Not in CI.
+   * - R7
+     - CK2's edges reach 41 ps at slow_hot against 25 ps, and nothing prints CK4's edges or every demultiplexer stage's margins.
+     - medium
+     - Reworked dividers and demultiplexer clock buffers.
+     - The demux and lane benches print CK2 and CK4 edges and the capture margins of every stage at every corner.
+   * - R8
+     - The crossed corners had never been run.
+     - medium
+     - Each block's shortest bench ran once at the crossings of the specification's ranges; see doc/notes/crossed-corners.md.
+     - That run, outside CI.
+   * - P1
+     - The model's pulse would be taken before TCODE is calibrated.
+     - medium
+     - Not built yet (the model). The lane bench prints the TCODE it ran at.
+     - Not built yet (``model_eye_agreement``).
+   * - P2
+     - The dfe had no limits of its own, and its children's files held its wire loads.
+     - medium
+     - circuits/dfe.sp holds both summers, the three tap_dac, fbmux, iir_driver and iir_filter with the wire loads between them; lane.sp and the decks hold the loads from its pins to the latches. The locked limits of the drawn block are copied into signoff/dfe.limits.toml.
+     - The taps and dt_loop benches run on the dfe. The drawn block's configuration is not built yet.
+   * - P3
+     - Neither start route was shown at the slow corners under the solver that the budget counts on.
+     - high
+     - The start of R1, under KLU, on every deck of the lane bench; no supply ramp in a deck that holds the transmitter.
+     - The lane bench at all four corners in CI.
+   * - P4
+     - One operating-point check for every deck fails every off-state and partial deck.
+     - medium
+     - A running deck compares the lines it holds with a reference bias block; an off-state deck checks VBN and VBL under 0.1 V; both check every HBT collector.
+     - tests/test_measure_opcheck.py; the off-state operating points of the frontend and power_up decks.
+   * - P5
+     - The CPU budget could not be met as planned.
+     - high
+     - As R3, with the characterisation's PI instants from one stepped transient.
+     - ``cpu_minutes`` of the lane bench at every corner and CI's printed minutes.

@@ -961,7 +961,7 @@ def main():
         print(f"code_{name} = {codes[name]}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"cpu_minutes = {cpu / 60:.3g}")
+    print(f"cpu_minutes = {cpu / 60:.4g}")
     return 0
 
 

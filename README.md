@@ -7,11 +7,12 @@ from the pad to 64 CMOS outputs at 312.5 MHz (32 data and 32 edge samples a word
 (DT) tap and one IIR tap whose amplitude and time constant are both set by codes. Edge samples for
 a bang-bang CDR and edge-based adaptation come out beside the data.
 
-This release is the first cut of the whole lane on transistors at the typical corner. The logic,
-the real-number model, termination calibration and the layout come later; `signoff/pending` lists
+This release runs the whole lane on transistors at all four corners of the specification and
+carries PRBS7 without error at each of them, with codes from a temporary rule. The logic, the
+real-number model, termination calibration and the layout come later; `signoff/pending` lists
 everything that is not built or not met yet.
 
-    make lane        # set up (Python venv), then the whole transistor lane at the typical corner (about 35 CPU minutes)
+    make lane        # set up (Python venv), then the whole transistor lane at the typical corner (about 14 CPU minutes)
     make test        # the measurement code's tests and the generated-file check
 
 Both need the machine's tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
@@ -52,51 +53,56 @@ gives the supplies, bias lines, signal levels and timing plan.
 
 ## Results
 
-All figures come from the schematic (no layout exists yet) at the typical corner unless a row
-says otherwise. They were printed by the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of
-commit b5a3450, whose `signoff run signoff/vistap.toml` ended SIGNOFF OPEN after 48.7 minutes), in
-the bench named in each row.
+All figures come from the schematic (no layout exists yet). They were printed by the CI run of
+2026-12-20 (`bash .ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, @WALL@ minutes
+and @CPU@ CPU minutes), whose `signoff run signoff/vistap.toml` ended @VERDICT@, in the bench named
+in each row.
+
+The lane, pads to the 64 outputs, at each corner (lane bench):
+
+| Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
+|---|---|---|---|---|---|
+| PRBS7 errors at 10 Gb/s | 0 in 288 bits | 0 in 288 | 0 in 288 | 0 in 288 | 0 in at least 254 |
+| eye height at the data latch inputs | 168.2 mVppd | 167.5 | 191.8 | 162.6 | at least 50 |
+| energy, every supply and clock buffer | 13.00 pJ/bit | 11.79 | 11.53 | 14.45 | at most 14 at typical |
+| vcc and vdd current | 50.9, 2.14 mA | 48.8, 1.72 | 47.8, 1.51 | 53.6, 2.90 | |
+| edge samples against their equal neighbours | 0 wrong of 161 | 0 of 162 | 0 of 160 | 0 of 162 | |
+| pulse at the latch D input: main, first post-cursor | 195.4, 36.7 mV | 193.6, 32.1 | 219.0, 37.5 | 198.3, 42.9 | |
+| codes from the temporary rule: DT, IIR, TAU, PI data | 4, 17, 6, 59 | 4, 15, 7, 25 | 5, 16, 7, 58 | 4, 21, 6, 62 | |
+| first CML demultiplexer stage, worst setup and hold | 62.6, 34.6 ps | 75.7, 19.8 | 69.7, 26.7 | 50.9, 46.8 | 20 ps in the plan |
+| second stage, worst setup and hold | 219.3, 179.3 ps | 226.0, 171.6 | 219.7, 177.9 | 214.5, 184.6 | 20 ps in the plan |
+| 20-80% edges of CKD, CKE, CK2, CK4 | 19.3, 19.3, 19.8, 18.7 ps | 23.6, 24.1, 24.5, 24.6 | 20.3, 20.4, 19.2, 19.6 | 15.6, 15.6, 15.6, 15.2 | 25 ps in the plan |
+| 64 outputs change after CK312 falls | 234 to 324 ps | 318 to 390 | 317 to 379 | 159 to 343 | |
+| highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.224 | 1.311 | at most 1.32 |
+| CPU time of the lane bench | @CPU_T@ min | @CPU_SH@ | @CPU_SC@ | @CPU_FC@ | 15 in the plan |
+
+The block benches at the same corners (worst over the four unless a corner is named):
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| PRBS7 errors at 10 Gb/s, pads to the 64 outputs | 0 in 288 bits | 0 in at least 254 | lane |
-| eye height at the data latch inputs | 153.6 mVppd | at least 50 | lane |
-| energy, every supply and clock buffer | 11.37 pJ/bit (44.5 mA from vcc, 2.05 mA from vdd) | at most 14 | lane |
-| edge samples against their equal neighbours | 0 wrong of 157 | | lane |
-| pulse at the latch D input: main, first post-cursor, pre-cursor | 195.7, 36.8, 10.6 mV | | lane (characterisation) |
-| codes from the temporary rule: DT, IIR, TAU, PI data | 4, 17, 6, 53 | | lane |
-| first demultiplexer stage, worst setup and hold | 62.6 ps, 34.4 ps | | lane |
-| latch clock 20-80% edges, CKD and CKE | 18.7 ps, 18.4 ps | under 25 ps | lane |
-| 64 outputs change after CK312 falls | 55 to 104 ps | | lane |
-| highest voltage on an sg13_lv device, running | 1.48 V (demux_cmos) | 1.32 V, missed | lane |
-| the same with vcc and vdd on and IREF absent | 1.20 V | 1.32 V | lane |
-| CPU time of the lane bench at one corner | 32.4 min | 15 min, missed | lane |
-| DT tap at code 31, zero, smallest step | 174.9, 0.0002, 5.59 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
-| IIR tap at code 31, zero, smallest step | 175.2, 0.0002, 5.45 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
-| IIR time constant, shortest and longest code | 0.61 UI, 5.33 UI | at most 1.0, at least 4.0 | taps |
-| IIR tail at 2, 3, 4 UI, transistors and linear filter | 13.5/13.9, 11.2/11.6, 9.3/9.6 % | | taps |
+| DT tap at code 31, zero, smallest step | 157.4 to 164.3, at most 0.88, at least 4.63 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
+| IIR tap at code 31, zero, smallest step | 156.2 to 167.4, at most 0.94, at least 4.73 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
+| smallest steps over ten mismatch samples at typical, DT and IIR | 4.66, 4.25 mVppd | at least 0.5 | taps |
+| IIR time constant, shortest and longest code | 0.55 to 0.77 UI, 4.41 to 6.55 UI | at most 1.0, at least 4.0 | taps |
+| DT loop delay with 5 mV at the sample | 51.0, 77.9, 55.9, 37.9 ps (typical, slow_hot, slow_cold, fast_cold) | at most 90 | dt_loop |
+| latch offset, 3 sigma over 16 mismatch samples at typical | 6.53 mV | at most 10 | latch |
+| interpolator steps, smallest and largest | 1.86 ps and 5.00 ps (fast_cold) | 1.5 to 5 | pi |
+| largest edge move across a quadrant | 5.75 ps (fast_cold) | at most 6.25 | pi |
+| interpolator INL | 1.84 to 2.27 ps, 4.38 ps at fast_cold | | pi |
+| latch clock edges, data and edge clocks | 21.5, 21.3 ps (slow_hot) | at most 25 | pi |
+| highest lv voltage during power-up, and with IREF absent | 1.261 V, 1.260 V (fast_cold) | at most 1.32 | power_up |
 | channel loss at 5 GHz | 16.46 dB | 16 to 17 | channel |
 | channel pulse against the inverse FFT of S21 | 0.0072 % | at most 5 | channel |
 
-| latch offset, 3 sigma over 16 mismatch samples | 7.14 mV | at most 10 | latch |
-
-The lane at the other corners, from the same CI run:
-
-| Corner | Result |
-|---|---|
-| fast_cold | 0 errors in 320 bits, eye 161.8 mVppd, 12.56 pJ/bit, worst first-stage setup and hold 48.4 and 50.2 ps, latch clock edges 15.4 ps, outputs change 41 to 74 ps after CK312 falls, sg13_lv devices up to 1.56 V running and 1.26 V with IREF absent, 48.2 CPU minutes |
-| slow_hot | not run: the clock-path characterisation failed its operating point (in the final CI run at PI code 16, with and without starting guesses); from 0 V the whole lane's operating point fails at this corner in scratch runs too |
-| slow_cold | not run: the whole lane's operating point failed (dynamic and true gmin stepping, source stepping and ngspice's transient operating point) |
-
-The taps rows hold at every corner. Their worst figures over the corners are a DT full scale of
-165.0 mVppd, an IIR full scale of 183.2 mVppd, smallest steps of 5.28 (DT) and 5.42 mVppd (IIR),
-and an IIR time constant from 0.75 to 4.36 UI; over the ten mismatch samples the smallest steps
-are 4.34 and 3.62 mVppd. The zero-code rows print a few microvolts,
+The largest interpolator step at fast_cold sits on its limit (5.00 ps, met). The slow_hot hold
+margin of the first demultiplexer stage is 0.2 ps under the plan's 20 ps, and the miss stands in
+`signoff/pending`. The zero-code tap rows print a few tenths of a millivolt,
 which the taps bench declares as printed so that signoff does not take them for a wrong unit.
+The circuit fault (a planted lv plate switch in the IIR filter) was caught by
+`power_up_lv_max` at 2.37 to 2.62 V.
 
-The eye at the typical corner is in `doc/plots/eye_typical.png` (lane bench at typical,
-2026-12-20, a 37 ns run of the same circuit) and the channel's loss and pulse in
-`doc/plots/channel_loss.png`.
+The eye at the typical corner is in `doc/plots/eye_typical.png` and the channel's loss and
+pulse in `doc/plots/channel_loss.png`.
 
 ## Lane bench
 
@@ -107,10 +113,24 @@ bench transmitter sends 420 PRBS7 bits through the channel into the pads, the 5 
 come from 50 ohm per side with 30 ps edges through 10 pF, and IREF from a current source with
 10 Mohm beside it. It aligns the 64 outputs with the bits sent and prints `errors`, `bits`,
 `eye_height_mv`, `energy_pj_per_bit` (vcc, vdd and IREF supplies, every clock buffer inside the
-lane), the highest voltage across any sg13_lv device with the lane running and with IREF absent,
-the capture margins of the first demultiplexer stage, the latch clock edges, the output change
-times against CK312 and its own CPU time. It exits non-zero when a simulation fails or a figure
-cannot be measured.
+lane), the highest voltage across any sg13_lv device, the capture margins of both CML
+demultiplexer stages, the edges of CKD, CKE, CK2 and CK4, the output change times against CK312
+and its own CPU time. It exits non-zero when a simulation fails, an operating point fails its
+check or a figure cannot be measured.
+
+Every deck of the bench runs under KLU with Gear integration and `rshunt = 1e9`. The clocks and
+the transmitter are behavioural sources behind their 50 ohm, so the simulator's step follows the
+circuit and not every corner of the waveforms.
+
+Every deck starts from its own supply ramp, because the lane has no well-posed operating point
+from 0 V. A start run of the same deck ramps every DC source from 0 V in 5 ns with `uic`, with
+the clocks quiet, no transmitter, 0.2 mA across the CTLE outputs to decide every latch, and
+0.5 mA across each interpolator's outputs to keep the dividers from ringing. It runs 1.5 us in
+steps of at most 1 ns, until VBN has settled, and its last point becomes the deck's `.ic`. A
+start that fails runs once more with self-heating off. The deck's first point is then checked:
+VBN, VBL, VCAS and VTERM within 5% of a reference bias block on supplies of its own, and every
+HBT collector within its rails. doc/notes/lane-slow-corner-operating-point.md tells how this
+start came about.
 
 ### Temporary code rule
 
@@ -120,13 +140,44 @@ characterisation at the same corner. It is temporary and goes when the logic fin
 1. Pulse: two copies of the front end (pads to summers, latches D and E as loads, taps at code 0)
    receive the same PRBS7 but for one flipped bit; the difference of their summer outputs is the
    bit's pulse at the latch D input.
-2. PI code: the data clock path (clkin, pi, clkdrv and all its latch loads) runs at codes 0, 16,
-   32 and 48; the CKD rising instant is interpolated linearly within each quadrant, and the code
-   whose instant lies nearest the pulse peak (modulo one UI) is taken. The edge code is 16 above.
-3. Taps: copies of the summers and taps with bench sources in place of the latches give the DT
+2. PI code: one transient of the data clock path (clkin, pi, clkdrv and all its latch loads)
+   steps the code through 0, 16, 32 and 48; the CKD rising instant is interpolated linearly
+   within each quadrant, and the code whose instant lies nearest the pulse peak (modulo one UI)
+   is taken. The edge code is 16 above.
+3. Taps: copies of the dfe block with bench sources in place of the latches give the DT
    tap's response at code 31 and the IIR tap's at code 31 for each of the 8 time-constant codes.
    The IIR time constant and amplitude are the least-squares fit of post-cursors 2 to 8; the DT
    code is what is left of the first post-cursor over the DT tap's step. TCODE is fixed at 16.
+
+## Block benches
+
+Each block bench is a plain ngspice deck in `benches/`, run by `signoff` at every corner. Every
+deck writes its operating point, and `benches/opcheck.py` fails it on a bias line more than 5%
+from the deck's reference bias block or an HBT collector outside its rails.
+
+| Bench | Circuit | Prints, and the rows it holds |
+|---|---|---|
+| frontend | pads, termination, bias, CTLE | bias lines, termination before calibration, return loss, CTLE gain and peaking, the same with IREF absent |
+| taps | the dfe block with the latches as loads | DT and IIR full scale, zero and smallest step (with mismatch), IIR time constants and tail (specification rows) |
+| dt_loop | the dfe with latches D, R and E of both parities and the clock drivers, 5 mV at the sample | DT loop delay (`dt_loop_delay`, at most 90 ps) and residual |
+| latch | one latch with its loads, mismatch samples | offset (`latch_offset`), hysteresis, clock to Q |
+| pi | clkin, both interpolators and clock drivers with every latch load, one transient over all 64 codes | monotonicity, smallest and largest step, edge move across a quadrant, latch clock edges (own rows) |
+| power_up | every block with lv devices beside vcc nets | highest lv voltage with vcc ramped in 10 us with vdd on and the reverse, and with IREF absent (`power_up_lv_max`, `lv_max_iref_off`) |
+| demux | the dividers, the CML and CMOS demultiplexers of all four streams | errors, capture margins of every stage, CK2 and CK4 edges, output timing against CK312 |
+
+## Faults
+
+A `[[fault]]` entry is a patch that `signoff` applies to a copy of the project, and the row it
+names must then fail. `tests/faults/iir_switch_lv.patch` draws the IIR filter's plate switches
+as sg13_lv NMOS, whose gates then swing to vcc, and `power_up_lv_max` must fail.
+
+## Crossed corners
+
+Besides the four corners, each block's shortest bench ran once at the crossings that the
+specification's ranges allow (slow and cold at high supply, fast and hot at low supply, and
+passives against transistors). Everything held but the tap full scale, which falls to 141.6 to
+147.7 mVppd where the resistors are fast; doc/notes/crossed-corners.md has the runs, and the miss
+stands in `signoff/pending`.
 
 ## Layout of the project
 
@@ -136,7 +187,7 @@ characterisation at the same corner. It is temporary and goes when the logic fin
 | channel/ | the channel generator (`make_channel.py`, which writes `channel.sp`) and the bench transmitter |
 | benches/ | ngspice decks of the block benches, the `channel` and `lane` command benches, and `measure/`, the measurement code |
 | signoff/ | `vistap.toml`, the locked limits and `pending` |
-| tests/ | tests of the measurement code and the benches' failure paths; `tests/cases/` holds inputs written here |
+| tests/ | tests of the measurement code and the benches' failure paths; `tests/cases/` holds inputs written here and `tests/faults/` the planted circuit faults |
 | doc/ | `design_review.rst`, the channel's and the logic's descriptions, `notes/` (one note for each design failure met, with cause and fix), `plots/` |
 
 `make plots` remakes the channel plot; `benches/plot_eye.py RUN_FOLDER` draws the eye plot from a

@@ -33,13 +33,25 @@ demux_cmos alone holds 992 of the MOS, so about 10 ms of every iteration. The st
    first at any CK312 phase, the pulse run stops at 7.5 ns, and the clock characterisation
    leaves out the edge clock driver and the edge latches. Characterisation fell from 8 to under
    4 CPU minutes.
-3. KLU. KLU halves the transient's factor and solve time, but ngspice 45 refuses a `.nodeset` on a
-   node that only OSDI devices touch, and without those nodesets the lane's operating point
-   fails under KLU. Skipping the operating point (`uic` from a guessed state) fails at the first
-   step, because the npn13G2's internal nodes start at 0 V under its external base and emitter
-   and its self-heating returns NaN.
+3. KLU, first try. KLU halves the transient's factor and solve time, but ngspice 45 refuses a
+   `.nodeset` on a node that only OSDI devices touch, and without those nodesets the lane's
+   operating point failed under KLU. Skipping the operating point (`uic` from a guessed state)
+   failed at the first step, because the npn13G2's internal nodes start at 0 V under its
+   external base and emitter and its self-heating returns NaN.
+4. KLU with `rshunt = 1e9` and a start from the deck's own supply ramp (see the note on the
+   slow corners' operating point). Every node then has a diagonal, and the ramp's last point,
+   internal nodes included, is the transient's initial state. KLU's "singular matrix" warning
+   during gmin stepping is no longer taken for a failure when the operating point completes.
+5. Breakpoint-free bench sources. The 5 GHz clocks and the transmitter are B-sources behind
+   the same 50 ohm, so the step follows the circuit and not every corner of the waveforms.
+6. A leaner CMOS demultiplexer: demux_cmos went from 62 to 30 MOS an instance (480 in the lane
+   instead of 992).
+7. The interpolator's sampling instants from one transient that steps the code through 0, 16,
+   32 and 48, instead of four decks.
 
-The lane bench prints its own CPU time (`cpu_minutes`): 32.4 minutes at typical and 48.2 at
-fast_cold in the final CI run of 2026-12-20 (40.2 ns run, characterisation included). The miss stays in `signoff/pending`. What is left to try: a
-demux_cmos with fewer transistors, and the operating point from each block's own operating point
-so that the lane's starts without gmin stepping.
+With all of these the lane bench took 13.2 CPU minutes at typical, 16.7 at slow_hot and 15.9 at
+fast_cold, characterisation and its 1.5 us starts included (scratch runs of the lane bench,
+2026-12-20, with seven other simulations sharing the eight cores). The transient of 40.2 ns is
+about 10.5 of them at typical. The figures of the CI run are in the README. What is left: a
+shorter run (one 32-bit word less still leaves 256 compared bits against the 254 required at
+the phase of CK312 seen so far, but not at every phase), and fewer MOS in clkdiv_cmos (232).

@@ -12,7 +12,7 @@ carries PRBS7 without error at each of them, with codes from a temporary rule. T
 real-number model, termination calibration and the layout come later; `signoff/pending` lists
 everything that is not built or not met yet.
 
-    make lane        # set up (Python venv), then the whole transistor lane at the typical corner (about 14 CPU minutes)
+    make lane        # set up (Python venv), then the whole transistor lane at the typical corner (about 12.5 CPU minutes)
     make test        # the measurement code's tests and the generated-file check
 
 Both need the machine's tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
@@ -54,8 +54,8 @@ gives the supplies, bias lines, signal levels and timing plan.
 ## Results
 
 All figures come from the schematic (no layout exists yet). They were printed by the CI run of
-2026-12-20 (`bash .ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, @WALL@ minutes
-and @CPU@ CPU minutes), whose `signoff run signoff/vistap.toml` ended @VERDICT@, in the bench named
+2026-12-20 (`bash .ci/run` on a clean clone of commit 0676435 with an empty HOME, 15.8 minutes
+and 95.3 CPU minutes), whose `signoff run signoff/vistap.toml` ended SIGNOFF OPEN (everything that failed is listed in `signoff/pending`), in the bench named
 in each row.
 
 The lane, pads to the 64 outputs, at each corner (lane bench):
@@ -74,7 +74,7 @@ The lane, pads to the 64 outputs, at each corner (lane bench):
 | 20-80% edges of CKD, CKE, CK2, CK4 | 19.3, 19.3, 19.8, 18.7 ps | 23.6, 24.1, 24.5, 24.6 | 20.3, 20.4, 19.2, 19.6 | 15.6, 15.6, 15.6, 15.2 | 25 ps in the plan |
 | 64 outputs change after CK312 falls | 234 to 324 ps | 318 to 390 | 317 to 379 | 159 to 343 | |
 | highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.224 | 1.311 | at most 1.32 |
-| CPU time of the lane bench | @CPU_T@ min | @CPU_SH@ | @CPU_SC@ | @CPU_FC@ | 15 in the plan |
+| CPU time of the lane bench | 12.5 min | 14.8 | 14.3 | 14.4 | 15 in the plan |
 
 The block benches at the same corners (worst over the four unless a corner is named):
 
@@ -101,8 +101,9 @@ which the taps bench declares as printed so that signoff does not take them for 
 The circuit fault (a planted lv plate switch in the IIR filter) was caught by
 `power_up_lv_max` at 2.37 to 2.62 V.
 
-The eye at the typical corner is in `doc/plots/eye_typical.png` and the channel's loss and
-pulse in `doc/plots/channel_loss.png`.
+The eye at the typical corner is in `doc/plots/eye_typical.png`, drawn by `make eye-plot` from
+the typical lane run of the same CI run, and the channel's loss and pulse in
+`doc/plots/channel_loss.png`.
 
 ## Lane bench
 

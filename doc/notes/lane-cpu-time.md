@@ -1,8 +1,8 @@
 # CPU time of the lane bench
 
 The plan gave the lane bench about 13 CPU minutes a corner for 400 UI and under 3 minutes of
-characterisation. The first complete lane run took far more, and the lane bench is still over
-the 15 CPU minutes that it is allowed at one corner.
+characterisation. The first complete lane run took two to four times its 15 CPU minutes a
+corner. The attempts below brought it within them.
 
 ## Where the time goes
 
@@ -52,6 +52,9 @@ demux_cmos alone holds 992 of the MOS, so about 10 ms of every iteration. The st
 With all of these the lane bench took 13.2 CPU minutes at typical, 16.7 at slow_hot and 15.9 at
 fast_cold, characterisation and its 1.5 us starts included (scratch runs of the lane bench,
 2026-12-20, with seven other simulations sharing the eight cores). The transient of 40.2 ns is
-about 10.5 of them at typical. The figures of the CI run are in the README. What is left: a
+about 10.5 of them at typical. In the CI runs of commits f7d7403 and 0676435 (four lanes and the
+block benches sharing eight cores) the bench took 12.2 and 12.5 minutes at typical, 15.0 and
+14.8 at slow_hot, 14.4 and 14.3 at slow_cold, and 14.9 and 14.4 at fast_cold, so the budget is
+met with little to spare at slow_hot. What is left: a
 shorter run (one 32-bit word less still leaves 256 compared bits against the 254 required at
 the phase of CK312 seen so far, but not at every phase), and fewer MOS in clkdiv_cmos (232).

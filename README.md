@@ -94,7 +94,10 @@ The block benches at the same corners (worst over the four unless a corner is na
 | channel loss at 5 GHz | 16.46 dB | 16 to 17 | channel |
 | channel pulse against the inverse FFT of S21 | 0.0072 % | at most 5 | channel |
 
-The largest interpolator step at fast_cold sits on its limit (5.00 ps, met). The slow_hot hold
+The lane bench's CPU time varies from run to run: in the next CI run (commit 9fee720, the same
+decks) it took 12.9, 16.4, 15.3 and 16.6 minutes, so the 15-minute budget is not met with any
+margin, and it stands in `signoff/pending`. The largest interpolator step at fast_cold sits on
+its limit (5.00 ps, met). The slow_hot hold
 margin of the first demultiplexer stage is 0.2 ps under the plan's 20 ps, and the miss stands in
 `signoff/pending`. The zero-code tap rows print a few tenths of a millivolt,
 which the taps bench declares as printed so that signoff does not take them for a wrong unit.

@@ -2,7 +2,7 @@
 
 The plan gave the lane bench about 13 CPU minutes a corner for 400 UI and under 3 minutes of
 characterisation. The first complete lane run took two to four times its 15 CPU minutes a
-corner. The attempts below brought it within them.
+corner. The attempts below brought it to the budget in one CI run but not in the next.
 
 ## Where the time goes
 
@@ -54,7 +54,9 @@ fast_cold, characterisation and its 1.5 us starts included (scratch runs of the 
 2026-12-20, with seven other simulations sharing the eight cores). The transient of 40.2 ns is
 about 10.5 of them at typical. In the CI runs of commits f7d7403 and 0676435 (four lanes and the
 block benches sharing eight cores) the bench took 12.2 and 12.5 minutes at typical, 15.0 and
-14.8 at slow_hot, 14.4 and 14.3 at slow_cold, and 14.9 and 14.4 at fast_cold, so the budget is
-met with little to spare at slow_hot. What is left: a
+14.8 at slow_hot, 14.4 and 14.3 at slow_cold, and 14.9 and 14.4 at fast_cold, so in those two
+runs the budget was met with little to spare at slow_hot. The next CI run, of commit 9fee720 on the same decks, took
+12.9, 16.4, 15.3 and 16.6 minutes: the machine's speed moves the figure by about a tenth, so the
+miss stays in `signoff/pending`. What is left: a
 shorter run (one 32-bit word less still leaves 256 compared bits against the 254 required at
 the phase of CK312 seen so far, but not at every phase), and fewer MOS in clkdiv_cmos (232).

@@ -200,10 +200,16 @@ def clock_sources(quiet=False):
 # decides the clock driver; with 1 mA an interpolator's load rose 51 mV above vcc at slow_cold,
 # which the operating-point check takes for a fault.
 START_CLOCK_HOLD = 0.5e-3
+START_RELEASE = 10e-12
+
+
+def start_current(amps, start):
+    """A start's deciding current: steady in the start, gone START_RELEASE into the run."""
+    return f"{amps:g}" if start else f"pwl(0 {amps:g} {START_RELEASE:g} 0)"
 
 
 def clock_holds(start, nets=(("xlane.pdn", "xlane.pdp"), ("xlane.pen", "xlane.pep"))):
-    level = f"{START_CLOCK_HOLD:g}" if start else f"pwl(0 {START_CLOCK_HOLD:g} {START_OFFSET_END:g} 0)"
+    level = start_current(START_CLOCK_HOLD, start)
     return "\n".join(f"istartclock{k} {low} {high} {level}" for k, (low, high) in enumerate(nets))
 
 
@@ -290,9 +296,9 @@ def start_netlist(corner):
     return path
 
 
-def thermal_nodes(corner, top_lines):
-    """The thermal node of every HBT below the top-level lines, which the start leaves cold."""
-    return {f"{device.path}.t" for device in hbts(corner, top_lines)}
+def thermal_nodes(transistors):
+    """The thermal node of every HBT, which a start without self-heating leaves cold."""
+    return {f"{device.path}.t" for device in transistors}
 
 
 def start_analysis():
@@ -343,8 +349,9 @@ def run_start(corner, name, title, text):
     """
     start_text = ramped(f"{reference_bias(corner)}\n{text}\n{start_analysis()}")
     failures = []
-    for cold, suffix, netlist_path in ((False, "start", corner.netlist), (True, "start_cold", None)):
-        netlist_path = netlist_path or start_netlist(corner)
+    for cold in (False, True):
+        suffix = "start_cold" if cold else "start"
+        netlist_path = start_netlist(corner) if cold else corner.netlist
         path = write(corner, f"{name}_{suffix}.sp", deck(corner, f"{title}, {suffix.replace('_', ' ')}",
                                                          start_text, netlist_path))
         raw_path = corner.folder / f"{name}_{suffix}.raw"
@@ -357,18 +364,18 @@ def run_start(corner, name, title, text):
     raise MeasureError(f"{name}: the start failed with self-heating on and off: {'; '.join(failures)}")
 
 
-def check_operating_point(corner, path, values, top_lines, prefixes=("",)):
+def check_operating_point(corner, path, values, collectors, prefixes=("",)):
     """The operating-point check of a running deck; raises on the first faults."""
-    faults = opcheck.check(values, collectors(corner, top_lines), corner.vcc, "running", prefixes)
+    faults = opcheck.check(values, collectors, corner.vcc, "running", prefixes)
     if faults:
         raise MeasureError(f"{path}: operating point fails its check: {'; '.join(faults[:4])}")
 
 
-def check_saves(corner, top_lines, prefixes=("",)):
+def check_saves(collectors, prefixes=("",)):
     """What the operating-point check reads: HBT collectors, the bias lines and their reference."""
     lines = [f"{prefix}{line}" for prefix in prefixes for line in opcheck.LINES]
     lines += [line + opcheck.REFERENCE_SUFFIX for line in opcheck.LINES]
-    nodes = sorted({node for _, node in collectors(corner, top_lines)} - {"0"})
+    nodes = sorted({node for _, node in collectors} - {"0"})
     return [f"v({node})" for node in nodes + lines]
 
 
@@ -383,26 +390,24 @@ def run_deck(corner, name, title, body, top_lines, analysis, saves=(), prefixes=
     settled = opcheck.point(start, -1)
     reference = reference_bias(corner)
     text = body(False)
-    saved = list(saves) + check_saves(corner, top_lines, prefixes)
+    transistors = lane_devices(corner, top_lines, ["npn13g2"])
+    collectors = opcheck.collectors(transistors)
+    saved = list(saves) + check_saves(collectors, prefixes)
     save_lines = "\n".join(".save " + " ".join(saved[i:i + 8]) for i in range(0, len(saved), 8))
-    skip = driven_nets(reference + "\n" + text) | (thermal_nodes(corner, top_lines) if cold else set())
+    skip = driven_nets(reference + "\n" + text) | (thermal_nodes(transistors) if cold else set())
     guesses = initial_state(settled, analysis, skip)
     path = write(corner, f"{name}.sp", deck(corner, title, f"{reference}\n{text}\n{guesses}\n{save_lines}\n{analysis}"))
     raw_path = corner.folder / f"{name}.raw"
     spice.run(path, raw_path)
     raw = read_raw(raw_path)
-    check_operating_point(corner, path.name, opcheck.point(raw, 0), top_lines, prefixes)
+    check_operating_point(corner, path.name, opcheck.point(raw, 0), collectors, prefixes)
     return raw
 
 
-def collectors(corner, top_lines):
-    """(device path, collector node) of every HBT below the top-level lines."""
-    return [(device.path, device.terminals["c"]) for device in hbts(corner, top_lines)]
-
-
-def hbts(corner, top_lines):
+def lane_devices(corner, top_lines, models):
+    """Devices of the given models below the top-level lines, from the netlist, the dfe and the lane."""
     text = corner.netlist.read_text() + "\n" + DFE.read_text() + "\n" + LANE.read_text()
-    return netlist.devices(text, top_lines, ["npn13g2"], source=f"{corner.netlist}, {DFE} and {LANE}")
+    return netlist.devices(text, top_lines, models, source=f"{corner.netlist}, {DFE} and {LANE}")
 
 
 # Characterisation: pulse at the latch D input
@@ -687,8 +692,7 @@ def lane_line():
 
 
 def lv_devices(corner):
-    text = corner.netlist.read_text() + "\n" + DFE.read_text() + "\n" + LANE.read_text()
-    return netlist.devices(text, [lane_line()], LV_MODELS, source=f"{corner.netlist}, {DFE} and {LANE}")
+    return lane_devices(corner, [lane_line()], LV_MODELS)
 
 
 # A current across the CTLE's outputs decides every latch in the start and at the run's first
@@ -697,7 +701,6 @@ def lv_devices(corner):
 # start ended on a NaN temperature in an HBT's self-heating. At the CTLE's outputs no coupling
 # capacitor keeps the offset, as the transmitter's would at the pads.
 START_OFFSET = 0.2e-3
-START_OFFSET_END = 10e-12
 # The lane's start holds both interpolators at codes with no sign set. With a sign set, the sign
 # pairs of an interpolator stopped several starts on a NaN temperature while VBL rose (the sign
 # pair of the edge interpolator at typical and slow_cold). The run begins from that state and its
@@ -708,7 +711,7 @@ START_PI_CODES = {"pi_data": 0, "pi_edge": 16}
 def lane_body(corner, codes, bits, start, iref=IREF):
     """The whole lane with its bench; the start has no transmitter and quiet clocks."""
     loads = "\n".join(f"cq{i} Q{i} 0 {OUTPUT_LOAD:g}" for i in range(64)) + f"\nccq CK312 0 {OUTPUT_LOAD:g}"
-    offset = f"{START_OFFSET:g}" if start else f"pwl(0 {START_OFFSET:g} {START_OFFSET_END:g} 0)"
+    offset = start_current(START_OFFSET, start)
     transmitter_lines = "" if start else f"""\
 {transmitter.transmitter_lines('tx', bits, UI, transmitter.EDGE, TX_DELAY)}
 xtx txp txn tx

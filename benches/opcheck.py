@@ -86,8 +86,7 @@ def main():
             raise MeasureError("SIGNOFF_DIR or SIGNOFF_VCC is not set; run through signoff")
         vcc = float(os.environ["SIGNOFF_VCC"])
         text, top = deck_netlist(deck)
-        collectors = [(device.path, device.terminals["c"])
-                      for device in netlist.devices(text, top, ["npn13g2"], str(deck))]
+        collectors = opcheck.collectors(netlist.devices(text, top, ["npn13g2"], str(deck)))
         found = [(folder / name, state) for name, state in RAWS if (folder / name).is_file()]
         if not found:
             raise MeasureError(f"{folder}: the deck wrote neither {' nor '.join(name for name, _ in RAWS)}")

@@ -9,6 +9,11 @@ OFF_LIMIT = 0.1             # V, VBN and VBL with IREF absent
 RAIL_MARGIN = 0.05          # V beyond ground or vcc
 
 
+def collectors(transistors):
+    """(device path, collector node) of each HBT, as the checks take them."""
+    return [(device.path, device.terminals["c"]) for device in transistors]
+
+
 def held_lines(values, prefixes=("",)):
     """Bias lines present at the operating point: {node: line}, such as {'xlane.vbn': 'vbn'}."""
     held = {}

@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= typical
 
-.PHONY: setup lane test plots eye-plot signoff generated clean
+.PHONY: setup lane model test plots eye-plot signoff generated clean logic-bench logic reset
 
 setup: $(VENV)/.done
 
@@ -14,11 +14,16 @@ $(VENV)/.done: requirements.txt
 	PIP_NO_CACHE_DIR=1 $(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# The lane on transistors at one corner, as CI runs it
-lane: setup
+# The lane on transistors at one corner, as CI runs it: characterisation, training on the model,
+# the transistor lane with the codes found
+lane: setup logic-bench
 	signoff sim signoff/vistap.toml lane --corner $(CORNER)
 
-test: setup generated
+# Characterisation and training on the model at one corner
+model: setup logic-bench
+	signoff sim signoff/vistap.toml model --corner $(CORNER)
+
+test: setup generated logic-bench
 	$(PYTHON) -m pytest -q tests
 
 channel/channel.sp: channel/make_channel.py
@@ -34,6 +39,32 @@ signoff: setup
 clean:
 	rm -rf build
 
+# The logic bench: the RTL on the lane model under the C bring-up code, built by Verilator
+LANE_MODEL ?= model/lane_model.sv
+LOGIC_BENCH := build/logic/vistap_bench
+LOGIC_SOURCES := $(sort $(wildcard rtl/*.sv)) $(LANE_MODEL) benches/logic/bench_top.sv
+CFLAGS_SW := -std=c11 -Wall -Wextra -Werror -O2
+
+logic-bench: $(LOGIC_BENCH)
+
+build/logic/vistap_bringup.o: sw/vistap_bringup.c sw/vistap.h
+	mkdir -p build/logic
+	gcc $(CFLAGS_SW) -c $< -o $@
+
+$(LOGIC_BENCH): $(LOGIC_SOURCES) benches/logic/main.cpp build/logic/vistap_bringup.o sw/vistap.h
+	rm -rf build/logic/obj
+	verilator --cc --exe --build -O2 -j 4 --Mdir build/logic/obj -o vistap_bench \
+		--top-module bench_top -CFLAGS "-O2 -I$(CURDIR)/sw" \
+		$(LOGIC_SOURCES) benches/logic/main.cpp $(CURDIR)/build/logic/vistap_bringup.o
+	cp build/logic/obj/vistap_bench $@
+
+# The logic bench and the reset bench, as signoff runs them
+logic: setup
+	$(PYTHON) benches/logic.py
+
+reset: setup
+	$(PYTHON) benches/reset.py
+
 plots: setup
 	$(PYTHON) channel/plot_channel.py build/plots/channel
 
@@ -41,3 +72,41 @@ plots: setup
 eye-plot: setup
 	$(PYTHON) benches/plot_eye.py build/signoff/vistap.sim.lane/spec/lane/$(CORNER) \
 		--output doc/plots/eye_$(CORNER).png --run "signoff sim signoff/vistap.toml lane --corner $(CORNER)"
+
+# Figures of the real-number model at typical: the link budget, and the training and bathtub plots
+# of the logic trained on the same parameter file
+.PHONY: budget training-plot bathtub-plot
+MODEL_PARAMS := tests/cases/model/typical.params
+MODEL_PLOTS := build/model_plots
+MODEL_TRAIN = $(LOGIC_BENCH) +case=train +params=$(MODEL_PARAMS) +k=$$(awk '$$1 == "k" { print $$2 }' $(MODEL_PARAMS))
+
+budget: setup
+	$(PYTHON) model/link_budget.py build/budget --params $(MODEL_PARAMS)
+
+training-plot: setup $(LOGIC_BENCH)
+	rm -rf $(MODEL_PLOTS)/training
+	mkdir -p $(MODEL_PLOTS)/training
+	train="$(MODEL_TRAIN) +trace=$(MODEL_PLOTS)/training/train.trace"; \
+	$$train > $(MODEL_PLOTS)/training/train.txt || { cat $(MODEL_PLOTS)/training/train.txt; exit 1; }; \
+	$(PYTHON) model/plot_training.py $(MODEL_PLOTS)/training/train.trace --output doc/plots/training_typical.png \
+		--run "make training-plot, which ran $$train"
+
+# Every PI code with the other codes held where the train run left them. The model prints its
+# latch offsets, which the dumps leave out, so they are taken from the first run's output.
+bathtub-plot: setup $(LOGIC_BENCH)
+	rm -rf $(MODEL_PLOTS)/bathtub
+	mkdir -p $(MODEL_PLOTS)/bathtub
+	train="$(MODEL_TRAIN)"; \
+	$$train > $(MODEL_PLOTS)/bathtub/train.txt || { cat $(MODEL_PLOTS)/bathtub/train.txt; exit 1; }; \
+	codes=$$(for name in tcode dt iir tau; do sed -n "s/^$$name = \([0-9]*\)$$/+$$name=\1/p" $(MODEL_PLOTS)/bathtub/train.txt; done); \
+	pi=$$(sed -n 's/^pi_data = \([0-9]*\)$$/\1/p' $(MODEL_PLOTS)/bathtub/train.txt); \
+	if [ $$(echo $$codes | wc -w) -ne 4 ] || [ -z "$$pi" ]; then echo "bathtub-plot: the train run printed no codes"; exit 1; fi; \
+	fixed="$(LOGIC_BENCH) +case=fixed +params=$(MODEL_PARAMS) $$codes +run_ui=2048"; \
+	for code in $$(seq 0 63); do \
+		$$fixed +pi_data=$$code +dump=$(MODEL_PLOTS)/bathtub/pi$$code.dump > $(MODEL_PLOTS)/bathtub/pi$$code.txt \
+			|| { cat $(MODEL_PLOTS)/bathtub/pi$$code.txt; exit 1; }; \
+	done; \
+	offsets=$$(sed -n 's/^lane_model: latch offsets \([-0-9.]*\) \([-0-9.]*\) .*/\1 \2/p' $(MODEL_PLOTS)/bathtub/pi0.txt); \
+	$(PYTHON) model/plot_bathtub.py $(MODEL_PLOTS)/bathtub/pi*.dump --params $(MODEL_PARAMS) --offsets-mv $$offsets \
+		--trained-pi $$pi --output doc/plots/bathtub_typical.png \
+		--run "make bathtub-plot, which ran $$fixed +pi_data=N +dump=$(MODEL_PLOTS)/bathtub/piN.dump for N from 0 to 63 with the codes that $$train printed"

@@ -7,11 +7,15 @@ import numpy as np
 import pytest
 
 import lane
+import lane_deck
 import spice
 from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "model"))
+
+import characterise  # noqa: E402
 
 
 def write_ascii_raw(path, vectors):
@@ -36,16 +40,18 @@ def corner(tmp_path):
     cells = tmp_path / "cells.sp"
     cells.write_text("\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp"))
                                if path.name not in ("lane.sp", "dfe.sp")))
-    return lane.Corner("typical", 1.2, 2.5, header, cells, tmp_path)
+    return lane_deck.Corner("typical", 1.2, 2.5, header, cells, tmp_path)
 
 
 def pulse_vectors(pulse_height):
-    """Two front-end copies whose summer outputs differ by a Gaussian pulse 1.2 ns after launch."""
-    t = np.linspace(0, lane.PULSE_STOP, 4001)
-    launch = lane.TX_DELAY + lane.PULSE_BIT * lane.UI
+    """Two front-end copies whose summer outputs differ by a Gaussian pulse 1.2 ns after launch,
+    with a tail of 10 mV decaying over 1 ns."""
+    t = np.linspace(0, characterise.PULSE_STOP, 4001)
+    launch = lane_deck.TX_DELAY + characterise.PULSE_BIT * lane_deck.UI
     peak = launch + 1.2e-9
     background = 0.1 * np.sin(2 * np.pi * t / 0.7e-9)
-    one = background + pulse_height * np.exp(-((t - peak) / 60e-12) ** 2)
+    tail = np.where(t > peak, 0.01 * np.exp(-(t - peak) / 1e-9), 0.0)
+    one = background + pulse_height * np.exp(-((t - peak) / 60e-12) ** 2) + np.sign(pulse_height) * tail
     return {"time": t, "v(sep)": one / 2 + 2.3, "v(sen)": -one / 2 + 2.3,
             "v(sep_b)": background / 2 + 2.3, "v(sen_b)": -background / 2 + 2.3,
             "v(ctp)": np.full(t.shape, 2.05), "v(ctn)": np.full(t.shape, 1.95)}
@@ -86,11 +92,15 @@ def fake_run(vectors, damage=None, lines=LINE_LEVELS, drop=()):
 
 def test_pulse_response_measures_a_known_pulse(corner, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3)))
-    pulse = lane.pulse_response(corner)
+    pulse = characterise.pulse_response(corner, 16)
     assert pulse["peak_delay"] == pytest.approx(1.2e-9, abs=3e-12)
-    assert pulse["main"] == pytest.approx(0.3, rel=0.01)
-    # the Gaussian has fallen to exp(-(100/60)^2) of its height one UI later
-    assert pulse["post"][0] == pytest.approx(0.3 * np.exp(-(100 / 60) ** 2), rel=0.05)
+    assert pulse["main"] == pytest.approx(0.31, rel=0.01)
+    # the Gaussian has fallen to exp(-(100/60)^2) of its height one UI later, and the tail by 10%
+    assert pulse["post"][0] == pytest.approx(0.3 * np.exp(-(100 / 60) ** 2) + 0.01 * np.exp(-0.1), rel=0.1)
+    assert pulse["tail"] == pytest.approx(1e-9, rel=0.02)
+    # the 1 ps grid starts 3 UI before the peak
+    assert pulse["start"] == pytest.approx(1.2e-9 - 300e-12, abs=3e-12)
+    assert pulse["wave"][300] == pytest.approx(0.31, rel=0.01)
     assert pulse["ctle_swing"] == pytest.approx(0.1)
     assert pulse["ctle_cm"] == pytest.approx(2.0)
 
@@ -98,14 +108,14 @@ def test_pulse_response_measures_a_known_pulse(corner, monkeypatch):
 def test_pulse_without_a_pulse_fails(corner, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(-0.3)))
     with pytest.raises(MeasureError, match="no positive pulse"):
-        lane.pulse_response(corner)
+        characterise.pulse_response(corner, 16)
 
 
 def test_missing_waveform_fails(corner, monkeypatch):
     # the summer output is also a collector, so the operating-point check misses it first
     monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3), drop=("v(sep)",)))
     with pytest.raises(MeasureError, match="lacks the collector node 'sep' of xdfe.xsume.xq"):
-        lane.pulse_response(corner)
+        characterise.pulse_response(corner, 16)
 
 
 def test_truncated_waveform_fails(corner, monkeypatch):
@@ -114,13 +124,13 @@ def test_truncated_waveform_fails(corner, monkeypatch):
         path.write_text(text[: len(text) // 2])
     monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3), cut))
     with pytest.raises(MeasureError):
-        lane.pulse_response(corner)
+        characterise.pulse_response(corner, 16)
 
 
 def test_empty_waveform_fails(corner, monkeypatch):
     monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3), lambda path: path.write_text("")))
     with pytest.raises(MeasureError):
-        lane.pulse_response(corner)
+        characterise.pulse_response(corner, 16)
 
 
 def test_garbled_log_line_fails(tmp_path):
@@ -157,51 +167,6 @@ def test_lane_bench_exits_nonzero_without_its_environment():
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "SIGNOFF_HEADER" in done.stderr
-
-
-# Code rules
-
-def quadrant_instants(start, span):
-    return {code: ((start + code / 16 * span / 4) % lane.PERIOD) for code in lane.CLOCK_CODES}
-
-
-def test_sampling_instant_interpolates_within_a_quadrant_and_wraps():
-    instants = {0: 150e-12, 16: 190e-12, 32: 30e-12, 48: 80e-12}
-    assert lane.sampling_instant(instants, 8) == pytest.approx(170e-12)
-    # 190 ps to 30 ps wraps through 200 ps
-    assert lane.sampling_instant(instants, 22) == pytest.approx(5e-12)
-    assert lane.sampling_instant(instants, 56) == pytest.approx(115e-12)
-
-
-def test_pick_pi_code_lands_on_the_peak():
-    instants = {0: 10e-12, 16: 60e-12, 32: 110e-12, 48: 160e-12}
-    # 3.125 ps a code from 10 ps: the peak at 41.25 ps is code 10, and 141.25 ps is code 42
-    assert lane.pick_pi_code(instants, 41.25e-12) in (10, 42)
-    assert lane.pick_pi_code(instants, 41.25e-12 + lane.UI) in (10, 42)
-    assert lane.pick_pi_code(instants, 12e-12) in (1, 33)
-
-
-def test_pick_tap_codes_fits_a_known_tail():
-    # the IIR at code 31 and time constant code 3 gives 40, 20, 10, ... mV; the channel's tail is half that
-    shapes = {tau: np.array([0.08 * 0.5 ** k for k in range(8)]) * (1 + 0.3 * (tau - 3)) ** 2 for tau in range(8)}
-    shapes[3] = np.array([0.08 * 0.5 ** k for k in range(8)])
-    for tau in range(8):
-        if tau != 3:
-            shapes[tau] = np.array([0.08 * (0.5 + 0.05 * (tau - 3)) ** k for k in range(8)])
-    post = 0.5 * shapes[3] * 31 / 31
-    post[0] += 0.03          # the DT tap takes the rest of the first post-cursor
-    dt = np.full(8, 0.0)
-    dt[0] = 0.155            # 5 mV a code
-    dt_code, iir_code, tau = lane.pick_tap_codes({"post": list(post)}, dt, shapes)
-    assert tau == 3
-    assert iir_code in (15, 16)
-    assert dt_code == round((post[0] - iir_code * shapes[3][0] / 31) / 0.005)
-
-
-def test_pick_tap_codes_refuses_a_dead_dt_tap():
-    shapes = {tau: np.array([0.08 * 0.5 ** k for k in range(8)]) for tau in range(8)}
-    with pytest.raises(MeasureError, match="DT tap"):
-        lane.pick_tap_codes({"post": [0.03] * 8}, np.zeros(8), shapes)
 
 
 def test_output_timing_known_case():
@@ -285,8 +250,8 @@ def test_run_deck_starts_from_its_own_ramp_and_saves_what_it_checks(corner, monk
         return fake_run(pulse_vectors(0.3))(deck, raw)
 
     monkeypatch.setattr(spice, "run", run)
-    lines = lane.part(FRONT).splitlines()
-    raw = lane.run_deck(corner, "try", "good case", small_body, lines, ".tran 1p 1n", ["v(sep)"])
+    lines = lane_deck.part(FRONT).splitlines()
+    raw = lane_deck.run_deck(corner, "try", "good case", small_body, lines, ".tran 1p 1n", ["v(sep)"])
     assert "v(sep)" in raw
     start, run_text = decks
     assert "pwl(0 0 5n 1)" in start and " uic" in start and "iirefr 0 irefr pwl(0 0 5e-09 0.0001)" in start
@@ -309,8 +274,8 @@ def test_a_failed_start_runs_again_cold_and_leaves_the_thermal_nodes_to_the_deck
         return fake_run(vectors)(deck, raw)
 
     monkeypatch.setattr(spice, "run", run)
-    lines = lane.part(FRONT).splitlines()
-    lane.run_deck(corner, "try", "good case", small_body, lines, ".tran 1p 1n", ["v(sep)", "v(xctle.xqp.t)"])
+    lines = lane_deck.part(FRONT).splitlines()
+    lane_deck.run_deck(corner, "try", "good case", small_body, lines, ".tran 1p 1n", ["v(sep)", "v(xctle.xqp.t)"])
     warm, cold_start, run_text = decks
     cold = corner.folder / "start_cells.spice"
     assert f'.include "{corner.netlist}"' in warm and f'.include "{cold}"' in cold_start
@@ -320,28 +285,28 @@ def test_a_failed_start_runs_again_cold_and_leaves_the_thermal_nodes_to_the_deck
 
 
 def test_clock_holds_decide_the_clocks_in_the_start_and_let_go_in_the_run():
-    assert lane.clock_holds(True).splitlines() == ["istartclock0 xlane.pdn xlane.pdp 0.0005",
+    assert lane_deck.clock_holds(True).splitlines() == ["istartclock0 xlane.pdn xlane.pdp 0.0005",
                                                   "istartclock1 xlane.pen xlane.pep 0.0005"]
-    assert lane.clock_holds(False, (("pdn", "pdp"),)) == "istartclock0 pdn pdp pwl(0 0.0005 1e-11 0)"
+    assert lane_deck.clock_holds(False, (("pdn", "pdp"),)) == "istartclock0 pdn pdp pwl(0 0.0005 1e-11 0)"
 
 
 def test_without_self_heating_touches_only_hbts_that_have_it_on():
     text = "xq1 c b e s npn13G2 Nx=2\nxq2 c b e s npn13G2 selft=0\nxm1 d g s b sg13_lv_nmos w=1u\n"
-    assert lane.without_self_heating(text).splitlines() == [
+    assert lane_deck.without_self_heating(text).splitlines() == [
         "xq1 c b e s npn13G2 Nx=2 selft=0", "xq2 c b e s npn13G2 selft=0", "xm1 d g s b sg13_lv_nmos w=1u"]
 
 
 def test_run_deck_fails_a_garbled_operating_point(corner, monkeypatch):
-    lines = lane.part(FRONT).splitlines()
+    lines = lane_deck.part(FRONT).splitlines()
     garbled = dict(LINE_LEVELS, vbn=3.16)
     monkeypatch.setattr(spice, "run", fake_run(pulse_vectors(0.3), lines=garbled))
     with pytest.raises(MeasureError, match="operating point fails its check: vbn at 3.160 V"):
-        lane.run_deck(corner, "try", "garbled case", small_body, lines, ".tran 1p 1n")
+        lane_deck.run_deck(corner, "try", "garbled case", small_body, lines, ".tran 1p 1n")
     vectors = pulse_vectors(0.3)
     vectors["v(ctp)"] = np.full(vectors["time"].shape, 2.7)
     monkeypatch.setattr(spice, "run", fake_run(vectors))
     with pytest.raises(MeasureError, match="collector .* at 2.700 V"):
-        lane.run_deck(corner, "try", "collector case", small_body, lines, ".tran 1p 1n")
+        lane_deck.run_deck(corner, "try", "collector case", small_body, lines, ".tran 1p 1n")
 
 
 def test_run_deck_passes_simulation_failures_on(corner, monkeypatch):
@@ -350,34 +315,34 @@ def test_run_deck_passes_simulation_failures_on(corner, monkeypatch):
 
     monkeypatch.setattr(spice, "run", broken)
     with pytest.raises(MeasureError, match="start failed with self-heating on and off: .*unknown subckt"):
-        lane.run_deck(corner, "try", "broken case", small_body, lane.part(FRONT).splitlines(), ".tran 1p 1n")
+        lane_deck.run_deck(corner, "try", "broken case", small_body, lane_deck.part(FRONT).splitlines(), ".tran 1p 1n")
 
 
 def test_initial_state_skips_internal_nodes_supplies_and_driven_nets():
     state = {"xctle.ep": 0.85, "ctp": 1.95, "vccpin": 2.5, "n.xctle.xtp.nsg13_hv_nmos#noi": 0.1, "a": 1.0}
-    text = lane.initial_state(state, ".tran 1p 1n", {"a"})
+    text = lane_deck.initial_state(state, ".tran 1p 1n", {"a"})
     assert text.splitlines() == [".ic v(ctp)=1.95", ".ic v(xctle.ep)=0.85"]
-    assert lane.initial_state({"ctp": 1.95}, ".op") == ".nodeset v(ctp)=1.95"
+    assert lane_deck.initial_state({"ctp": 1.95}, ".op") == ".nodeset v(ctp)=1.95"
 
 
 def test_driven_nets_take_no_nodeset():
     body = "vctp ctp 0 1.9\nbckip ckips 0 v = 0\nrckip ckips ckipc 50\nxctle a b ctp ctn vbn vccpin vss ctle"
-    assert lane.driven_nets(body) == {"ctp", "0", "ckips"}
+    assert lane_deck.driven_nets(body) == {"ctp", "0", "ckips"}
 
 
 def test_stepped_code_lines_follow_the_interpolator_code():
-    text = lane.stepped_code_lines("PD", [0, 16], [1e-9], 1.2, False).replace("\n+ ", " ")
+    text = lane_deck.stepped_code_lines("PD", [0, 16], [1e-9], 1.2, False).replace("\n+ ", " ")
     lines = {line.split()[1]: line for line in text.splitlines()}
     # code 0 has no cell on Q, code 16 all of them; neither sign is set. The last level is held
     # by a knot one second on, because a B-source's pwl goes on along its last segment.
     assert lines["PD0"].endswith("pwl(time, 0,0, 9.75e-10,0, 1.025e-09,1.2, 1.00000000103,1.2 )")
     assert lines["PDI"].endswith("pwl(time, 0,0, 9.75e-10,0, 1.025e-09,0, 1.00000000103,0 )")
-    start = lane.stepped_code_lines("PD", [16, 0], [1e-9], 1.2, True)
+    start = lane_deck.stepped_code_lines("PD", [16, 0], [1e-9], 1.2, True)
     assert "bpd15 PD15 0 v = 1.2" in start.splitlines()
 
 
 def test_clock_wave_starts_at_its_mean_and_rises_at_its_delay():
-    wave = lane.clock_wave(0.15, 50e-12)
+    wave = lane_deck.clock_wave(0.15, 50e-12)
     assert wave.startswith("time < 5e-11 ? 0 : 0.15*pwl((time - 5e-11)")
     # rising through zero at the delay, falling through zero half a period later
     assert wave.endswith("0,0, 1.5e-11,1, 8.5e-11,1, 1.15e-10,-1, 1.85e-10,-1, 2e-10,0)")

@@ -1,0 +1,163 @@
+"""Runs of the logic bench with the model, and the figures that the model and lane benches take from them."""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "build" / "logic" / "vistap_bench"
+TARGET_BER = 1e-12
+
+
+class RunError(Exception):
+    """A run of the logic bench that failed, or an output that cannot be read."""
+
+
+def figures_of(text):
+    """The `name = number` lines of a run's output."""
+    figures = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition("=")
+        if not equals or len(name.split()) != 1:
+            continue
+        try:
+            figures[name.strip()] = float(value)
+        except ValueError:
+            continue
+    return figures
+
+
+def run_case(case, params_path, folder, plusargs=(), name=None, bench=None):
+    """Runs one case; returns its figures. Its output goes to FOLDER/NAME.log.
+
+    A run that exits non-zero or prints a failure of its case raises RunError.
+    """
+    bench = Path(bench or BENCH)
+    if not bench.is_file():
+        raise RunError(f"{bench}: missing; build the logic bench first")
+    folder = Path(folder)
+    log = folder / f"{name or case}.log"
+    command = [str(bench), f"+case={case}", f"+params={params_path}", *plusargs]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
+    log.write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
+    failed = [line for line in done.stdout.splitlines() if line.startswith(f"case {case}: fail")]
+    if done.returncode != 0 or failed:
+        detail = failed[0] if failed else (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-1]
+        raise RunError(f"case {case} ({log.name}): {detail}")
+    return figures_of(done.stdout)
+
+
+# Dumps of the model
+
+DUMP_FIELDS = 7
+
+
+def read_dump(path):
+    """A +dump file as arrays: ui, bit, data_mv, data, edge_mv, edge, code."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != DUMP_FIELDS:
+            raise RunError(f"{path}:{number}: {len(fields)} fields, a dump line has {DUMP_FIELDS}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise RunError(f"{path}:{number}: not a number") from None
+    if not rows:
+        raise RunError(f"{path}: no dump lines")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise RunError(f"{path}: a latch input is not finite")
+    names = ("ui", "bit", "data_mv", "data", "edge_mv", "edge", "code")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def read_detail(path):
+    """A +detail file as arrays: ui, parity, instant_ps, slope_mv_per_ps, offset_mv, data_mv."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path}: missing")
+    try:
+        table = np.atleast_2d(np.loadtxt(path))
+    except ValueError as error:
+        raise RunError(f"{path}: garbled ({error})") from None
+    if table.size == 0 or table.shape[1] != 6 or not np.all(np.isfinite(table)):
+        raise RunError(f"{path}: not six finite numbers a line")
+    names = ("ui", "parity", "instant_ps", "slope", "offset_mv", "data_mv")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+# Eyes
+
+def eye_height(ui, bits, values):
+    """Worst over the two parities of ui of the lowest 1 less the highest 0 (negative when closed)."""
+    ui, bits, values = (np.asarray(array, dtype=float) for array in (ui, bits, values))
+    eyes = []
+    for parity in (0, 1):
+        chosen = (ui % 2) == parity
+        ones = values[chosen & (bits == 1)]
+        zeros = values[chosen & (bits == 0)]
+        if not (ones.size and zeros.size):
+            raise RunError(f"eye of parity {parity} needs both bit values ({ones.size} ones, {zeros.size} zeros)")
+        eyes.append(float(ones.min() - zeros.max()))
+    return min(eyes)
+
+
+def penalty_pct(adapted, best):
+    """Eye lost at the adapted codes against the best eye, in percent of the best."""
+    if not best > 0:
+        raise RunError(f"the best eye of the sweep is {best:g} mV, so no penalty can be stated")
+    return 100.0 * (best - adapted) / best
+
+
+def agreement_pct(model, lane):
+    """The model's eye against the lane's, in percent of the lane's, as a magnitude."""
+    if not lane > 0:
+        raise RunError(f"the lane's eye is {lane:g} mV, so the model cannot be compared with it")
+    return 100.0 * abs(model - lane) / lane
+
+
+# Bit error rate from the worst margin
+
+def q_function(z):
+    return 0.5 * math.erfc(z / math.sqrt(2))
+
+
+def worst_margin(bits, values, offsets, slopes, noise_mv, rj_ps):
+    """Smallest margin of the data samples in units of its own sigma, and the BER it gives.
+
+    Each sample's margin is its latch input, with its latch offset, on the side of its bit. Its
+    sigma adds the latch noise and the random jitter through the input's slope at the instant.
+    """
+    bits, values, offsets, slopes = (np.asarray(array, dtype=float) for array in (bits, values, offsets, slopes))
+    if not bits.size or not (bits.shape == values.shape == offsets.shape == slopes.shape):
+        raise RunError("margins need equal, non-empty arrays")
+    if noise_mv < 0 or rj_ps < 0 or noise_mv == rj_ps == 0:
+        raise RunError("the Gaussian tail needs a positive noise or random jitter")
+    margins = np.where(bits == 1, 1.0, -1.0) * (values + offsets)
+    sigma = np.sqrt(noise_mv ** 2 + (slopes * rj_ps) ** 2)
+    z = float(np.min(margins / sigma))
+    return z, q_function(z) if z > 0 else 1.0
+
+
+# Training
+
+TRAINED_CODES = ("tcode", "dt", "dt_adapted", "iir", "tau", "pi_data")
+
+
+def train(params_path, folder, k, plusargs=(), name="train"):
+    """The logic trained on the model from reset: its figures, with the codes as whole numbers."""
+    figures = run_case("train", params_path, folder, [f"+k={int(k)}", *plusargs], name=name)
+    missing = [code for code in TRAINED_CODES if code not in figures]
+    if missing:
+        raise RunError(f"case train printed no {', '.join(missing)}")
+    for code in TRAINED_CODES:
+        figures[code] = int(figures[code])
+    return figures

@@ -78,7 +78,7 @@ eye-plot: setup
 .PHONY: budget training-plot bathtub-plot
 MODEL_PARAMS := tests/cases/model/typical.params
 MODEL_PLOTS := build/model_plots
-MODEL_TRAIN = $(LOGIC_BENCH) +case=train +params=$(MODEL_PARAMS) +k=$$(awk '$$1 == "k" { print $$2 }' $(MODEL_PARAMS))
+MODEL_TRAIN = $(LOGIC_BENCH) +case=train +params=$(MODEL_PARAMS) +timeout_adapt=6250 +k=$$(awk '$$1 == "k" { print $$2 }' $(MODEL_PARAMS))
 
 budget: setup
 	$(PYTHON) model/link_budget.py build/budget --params $(MODEL_PARAMS)

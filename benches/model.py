@@ -25,6 +25,7 @@ from measure import MeasureError  # noqa: E402
 JTOL_MHZ = 10.0
 JTOL_AMPLITUDES = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0)
 CK312_US = 3.2e-3
+ADAPT_TIMEOUT_ERROR = 5
 # Eyes of the fixed case, past the first lines of its dump, while the IIR tap settles on the codes
 FIXED_RUN_UI = 2048
 FIXED_SKIP_UI = 128
@@ -59,6 +60,11 @@ def adaptation_penalty(params_path, folder, codes):
     return figures
 
 
+def training(k):
+    """Plusargs of every case that trains, as the train case runs it."""
+    return [f"+k={k}", f"+timeout_adapt={bench_runs.TRAIN_TIMEOUT_ADAPT_CYCLES}"]
+
+
 def jitter_tolerance(params_path, folder, k, noise_mv, rj_ps, log):
     """Largest 10 MHz amplitude whose worst margin gives a BER of 1e-12 or better; None if even none fails."""
     passed = None
@@ -66,7 +72,7 @@ def jitter_tolerance(params_path, folder, k, noise_mv, rj_ps, log):
         name = f"jtol_{amplitude:g}"
         dump, detail = folder / f"{name}.dump", folder / f"{name}.detail"
         figures = bench_runs.run_case("jtol", params_path, folder, [
-            f"+k={k}", f"+sj_uipp={amplitude:g}", f"+sj_mhz={JTOL_MHZ:g}", f"+dump={dump}", f"+detail={detail}"],
+            *training(k), f"+sj_uipp={amplitude:g}", f"+sj_mhz={JTOL_MHZ:g}", f"+dump={dump}", f"+detail={detail}"],
             name=name)
         if "prbs_errors" not in figures:
             raise BenchError(f"case jtol at {amplitude:g} UIpp printed no prbs_errors")
@@ -88,6 +94,31 @@ def jitter_tolerance(params_path, folder, k, noise_mv, rj_ps, log):
     return passed, None
 
 
+def unsettled(corner, trained, codes, failure, characterised, start):
+    """A training that ends in the adapt time-out is a measured result: adaptation had not settled
+    when the sequencer gave up, so that instant is printed as settle_us, a lower bound. Every
+    figure that needs settled codes is left unmeasured, and its row fails for want of it.
+    """
+    if int(trained.get("error", -1)) != ADAPT_TIMEOUT_ERROR or "bringup_end_us" not in trained:
+        print(f"model: {failure}".replace("=", " "), file=sys.stderr)
+        return 1
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
+    ended = trained["bringup_end_us"]
+    print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the schematic")
+    print(f"model: adaptation did not settle: the sequencer gave up at {ended:.4g} us with the adapt time-out, "
+          f"so settle_us is printed as that instant, a lower bound ({failure})".replace("=", " "))
+    print("model: not measured, as no settled codes exist: clock_pattern_moves, jtol_10mhz_uipp, "
+          "adaptation_penalty_pct")
+    print(f"tcode = {codes['tcode']}")
+    for name in ("dt", "dt_adapted", "iir", "tau", "pi_data"):
+        print(f"code_{name} = {codes[name]}")
+    print(f"settle_us = {ended:.6g}")
+    print(f"characterise_cpu_minutes = {characterised['cpu_minutes']:.4g}")
+    print(f"cpu_minutes = {cpu / 60:.4g}")
+    return 0
+
+
 def main():
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
     printed = {}
@@ -102,8 +133,10 @@ def main():
         k = int(records["k"])
         noise_mv, rj_ps = float(records["latch_noise_mv"]), float(records["rj_ps"])
 
-        trained = bench_runs.train(params_path, folder, k)
+        trained, failure = bench_runs.train_verdict(params_path, folder, k)
         codes = {name: trained[name] for name in bench_runs.TRAINED_CODES}
+        if failure is not None:
+            return unsettled(corner, trained, codes, failure, characterised, start)
         if "settle_us" in trained:
             printed["settle_us"] = trained["settle_us"]
         else:
@@ -115,7 +148,7 @@ def main():
                                                  "tau_code": codes["tau"], "pi_data_code": codes["pi_data"]},
                      f"benches/model.py at {corner.name} (schematic), with the codes that the logic found")
 
-        pattern = bench_runs.run_case("clock_pattern", params_path, folder, [f"+k={k}"])
+        pattern = bench_runs.run_case("clock_pattern", params_path, folder, training(k))
         if "clock_pattern_moves" in pattern:
             printed["clock_pattern_moves"] = pattern["clock_pattern_moves"]
         else:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the lane was reviewed before any design work by readers who had no part in it. They worked concrete cases through the plan by hand and with short scripts, and reported only faults that they could show. Eleven findings came out of that review, and a second reading of the plan added three cases. Every fix below is in the design, and no limit was changed. The last column names the test or run that covers each case in this release; "not built yet" marks a part that comes later, and its row stands in ``signoff/pending`` until then.
+The plan of the lane was reviewed before any design work by readers who had no part in it. They worked concrete cases through the plan by hand and with short scripts, and reported only faults that they could show. Eleven findings came out of that review, and a second reading of the plan added three cases. Every fix below is in the design, and no limit was changed. The last column names the test or run that covers each case in this release; "not built yet" marks a part that comes later, and its row stands in ``signoff/pending`` until then. Findings 4, 5, 6, 10, 11, C, P1 and P5 are covered by the logic and the real-number model from this release on.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - Termination trim switches sit near VTERM (1.4 to 2.1 V). An sg13_lv NMOS gated from vdd never conducts there and an lv PMOS is overstressed or never turns off, so TCODE does nothing.
      - high
      - sg13_hv PMOS trim switches with their well at vcc and gates at 0 or vcc from level shifters. IIR capacitors switched at their bottom plates. DAC cells under npn13G2 cascodes. No lv device above 1.32 V.
-     - The lane bench prints the highest voltage across any sg13_lv device (``lv_max_v``) at every corner it runs. The trim switches, DAC cells and IIR switches stay at or under vdd, but at typical the dynamic nodes of demux_cmos and clkdiv_cmos take their devices to about 1.48 V; that miss stands in ``signoff/pending``. The frontend deck prints the termination at a fixed code. The term bench (resistance at every code) is not built yet.
+     - The lane bench prints the highest voltage across any sg13_lv device (``lv_max_v``) at every corner it runs. Row ``lane_lv_max`` holds it at every corner (1.20 to 1.31 V), and ``power_up_lv_max`` and ``lv_max_iref_off`` in the power_up bench. The characterisation runs the term block at every TCODE and the logic's search against it, on the model. The term bench (calibration on transistors, both ends of the code range) is not built yet.
    * - 2
      - An IIR tap pair driven at CML level from the RC filter saturates, so its tail at 2 to 4 UI is a tenth of the linear filter's.
      - high
@@ -34,17 +34,17 @@ First review
      - A model that takes the pulse at the CTLE output and the PI table of the PI alone misses the summer and 20 to 40 ps of clock delay.
      - high
      - The pulse is taken at the latch D input with the taps at code 0 and latches as loads, and the PI table as the absolute sampling instant at the latch.
-     - Not built yet (model agreement row). The lane bench already takes its pulse at the latch D input and its sampling instant at the latch clock pins.
+     - Covered by the model. The characterisation takes the pulse at the latch D input with the taps at code 0 and the latches as loads, and the absolute rising and falling instants of CKD and CKE at the latch clock pins for every PI code from one stepped transient. Row ``model_eye_agreement`` at every corner (lane bench: the model on the lane's own bits and codes against the transistor lane's eye).
    * - 5
      - Edge-based rules cancel ISI at the edge, where the IIR response has risen further than at the data sample, so DT settles far too low.
      - high
      - Once the DT rule settles, the applied DT code is the adapted code plus k times the IIR code, with k from the IIR tap's characterised step response.
-     - Not built yet (the logic and the model's adaptation penalty).
+     - Covered by the logic and the model. The model bench prints ``adaptation_penalty_pct`` at every corner (the eye at the adapted codes against the best eye over a DT sweep at the same phase). k is characterised at each corner; the plan's premise for it did not hold, see doc/notes/model-correction-factor.md.
    * - 6
      - Edge streams retimed once have valid windows that leave 30 ps of common capture window, and a natural divider delay captures a tracking latch.
      - high
      - Edge decisions pass two retiming latches, and the first demultiplexer stage captures near 75 ps after CKD rises.
-     - The lane bench prints the capture margins of the first demultiplexer stage for all four streams and counts edge samples that disagree with two equal neighbouring data bits. Comparison with the model's edge words is not built yet.
+     - The lane bench prints the capture margins of the first demultiplexer stage for all four streams and counts edge samples that disagree with two equal neighbouring data bits. It also compares every edge decision of the lane with the model's on the same bits and codes, and prints the disagreements between equal bits apart from those at crossings, where a locked edge sample sits within a few millivolts of zero.
    * - 7
      - In a four-latch 1:2 cell the outputs change 25 ps after the next stage's clock edge at every corner.
      - high
@@ -64,12 +64,12 @@ First review
      - Sign updates with no dead zone dither, a window open when a clock pattern starts commits, and a frozen adapter looks settled.
      - medium
      - Dead zone, two consecutive qualified windows, frozen as a state of its own.
-     - Not built yet (model row on the clock pattern, logic bench case).
+     - Row ``clock_pattern_frozen`` in the model at every corner (a 1010 pattern after settling, moves counted from its first bit at the adapter's input), and the logic bench's case clock_pattern_train (frozen, not settled, adapt time-out). A window in which a clock pattern starts late still qualified on its PRBS part, so an alternating run of 16 bits now spoils its window, see doc/notes/logic-adaptation-edge-samples.md.
    * - 11
      - Registers and time-outs on CK312 hang the bus when IREF or a clock is missing.
      - medium
      - Registers on PCLK with their own reset, handshake synchronisers, a CK312-present flag.
-     - Not built yet (logic bench case with CK312 stopped, flow slack rows).
+     - The logic bench's case ck312_missing (every register answers, STATUS says CK312 missing, a field written meanwhile arrives once CK312 runs). The flow's slack rows for both clocks are not built yet.
 
 Second reading
 --------------
@@ -97,7 +97,7 @@ Second reading
      - The DT rule stops once settled while the IIR tap goes on adapting, so the correction k times the IIR code moves DT the wrong way.
      - medium
      - The three rules run together, the correction is applied only after all three have settled, and it is removed and the DT rule restarted whenever the IIR amplitude or time constant must move again.
-     - Not built yet (the logic). The rule stands in the logic's description (Logic, section Adaptation and the data-tap correction), and the case on the pending list.
+     - The logic bench's case tail_change: after the channel's tail is halved the IIR rule moves, the correction is removed, the DT rule restarts and all three settle again. The case first failed because the applied correction hid the tail from the edge samples; the adapter now lifts it for a short check in track, see doc/notes/logic-adaptation-edge-samples.md.
 
 Review of the first lane
 ------------------------
@@ -156,8 +156,8 @@ The landed lane was read again as a design review would read it: every netlist a
    * - P1
      - The model's pulse would be taken before TCODE is calibrated.
      - medium
-     - Not built yet (the model). The lane bench prints the TCODE it ran at.
-     - Not built yet (``model_eye_agreement``).
+     - The characterisation runs termination calibration on the model first (a DC run of the term block at every TCODE and the logic's own search in the Verilator bench) and takes the pulse at the calibrated TCODE. The model and lane benches print ``tcode``.
+     - ``model_eye_agreement`` at every corner; the printed TCODE.
    * - P2
      - The dfe had no limits of its own, and its children's files held its wire loads.
      - medium
@@ -176,5 +176,5 @@ The landed lane was read again as a design review would read it: every netlist a
    * - P5
      - The CPU budget could not be met as planned.
      - high
-     - As R3, with the characterisation's PI instants from one stepped transient.
-     - ``cpu_minutes`` of the lane bench at every corner and CI's printed minutes.
+     - As R3, with the characterisation's PI instants of all 64 codes from one stepped transient. The characterisation's decks leave the thermal nodes out of their initial state, which kept their first points out of gmin stepping.
+     - ``characterise_cpu_minutes`` (at most 4 in the plan) and ``cpu_minutes`` of the model and lane benches at every corner, and CI's printed minutes.

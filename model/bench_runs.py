@@ -34,6 +34,16 @@ def run_case(case, params_path, folder, plusargs=(), name=None, bench=None):
 
     A run that exits non-zero or prints a failure of its case raises RunError.
     """
+    figures, failure = run_case_verdict(case, params_path, folder, plusargs, name, bench)
+    if failure is not None:
+        raise RunError(failure)
+    return figures
+
+
+def run_case_verdict(case, params_path, folder, plusargs=(), name=None, bench=None):
+    """Runs one case; returns its figures and None, or, where the case ran to a failed check, the
+    figures it printed and the failure. A run that could not run at all raises RunError.
+    """
     bench = Path(bench or BENCH)
     if not bench.is_file():
         raise RunError(f"{bench}: missing; build the logic bench first")
@@ -43,10 +53,12 @@ def run_case(case, params_path, folder, plusargs=(), name=None, bench=None):
     done = subprocess.run(command, capture_output=True, text=True, cwd=folder, stdin=subprocess.DEVNULL)
     log.write_text(" ".join(command) + "\n" + done.stdout + done.stderr)
     failed = [line for line in done.stdout.splitlines() if line.startswith(f"case {case}: fail")]
+    if done.returncode == 1 and failed:
+        return figures_of(done.stdout), f"case {case} ({log.name}): {failed[0]}"
     if done.returncode != 0 or failed:
         detail = failed[0] if failed else (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()[-1]
         raise RunError(f"case {case} ({log.name}): {detail}")
-    return figures_of(done.stdout)
+    return figures_of(done.stdout), None
 
 
 # Dumps of the model
@@ -150,14 +162,28 @@ def worst_margin(bits, values, offsets, slopes, noise_mv, rj_ps):
 # Training
 
 TRAINED_CODES = ("tcode", "dt", "dt_adapted", "iir", "tau", "pi_data")
+# TIMEOUT_ADAPT while training, in CK312 cycles: 20 us, twice the specification's settling limit.
+# The sequencer would give up adapting 8 us after adapt begins; the longer time-out lets a slow
+# settling be measured instead of cut off.
+TRAIN_TIMEOUT_ADAPT_CYCLES = 6250
 
 
 def train(params_path, folder, k, plusargs=(), name="train"):
     """The logic trained on the model from reset: its figures, with the codes as whole numbers."""
-    figures = run_case("train", params_path, folder, [f"+k={int(k)}", *plusargs], name=name)
+    figures, failure = train_verdict(params_path, folder, k, plusargs, name)
+    if failure is not None:
+        raise RunError(failure)
+    return figures
+
+
+def train_verdict(params_path, folder, k, plusargs=(), name="train", bench=None):
+    """As train, but a bring-up that ends in an error returns its figures and the failure."""
+    figures, failure = run_case_verdict("train", params_path, folder,
+                                        [f"+k={int(k)}", f"+timeout_adapt={TRAIN_TIMEOUT_ADAPT_CYCLES}", *plusargs],
+                                        name=name, bench=bench)
     missing = [code for code in TRAINED_CODES if code not in figures]
     if missing:
         raise RunError(f"case train printed no {', '.join(missing)}")
     for code in TRAINED_CODES:
         figures[code] = int(figures[code])
-    return figures
+    return figures, failure

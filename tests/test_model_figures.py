@@ -118,3 +118,32 @@ def test_a_failing_case_fails_the_run(tmp_path):
     bench.write_text("#!/bin/sh\necho 'tcode = 16'\nexit 3\n")
     with pytest.raises(bench_runs.RunError):
         bench_runs.run_case("calibrate", tmp_path / "p.params", tmp_path, bench=bench)
+
+
+def test_a_failed_check_keeps_its_figures_and_a_broken_run_raises(tmp_path):
+    bench = tmp_path / "bench"
+    bench.write_text("#!/bin/sh\necho 'bringup_end_us = 21.23'\necho 'error = 5'\n"
+                     "echo 'case train: fail: bring-up returned 5 (adapt time-out)'\nexit 1\n")
+    bench.chmod(0o755)
+    figures, failure = bench_runs.run_case_verdict("train", tmp_path / "p.params", tmp_path, bench=bench)
+    assert figures == {"bringup_end_us": 21.23, "error": 5.0}
+    assert "adapt time-out" in failure
+
+    # a run that could not run at all (exit 2), or that failed without saying so, still raises
+    bench.write_text("#!/bin/sh\necho 'case train: fail: +k must be an integer'\nexit 2\n")
+    with pytest.raises(bench_runs.RunError, match="must be an integer"):
+        bench_runs.run_case_verdict("train", tmp_path / "p.params", tmp_path, bench=bench)
+    bench.write_text("#!/bin/sh\necho 'error = 5'\nexit 1\n")
+    with pytest.raises(bench_runs.RunError):
+        bench_runs.run_case_verdict("train", tmp_path / "p.params", tmp_path, bench=bench)
+
+
+def test_training_adds_the_long_adapt_time_out(tmp_path):
+    bench = tmp_path / "bench"
+    bench.write_text('#!/bin/sh\necho "args $*"\nfor code in tcode dt dt_adapted iir tau pi_data; do '
+                     'echo "$code = 3"; done\necho "case train: pass"\n')
+    bench.chmod(0o755)
+    figures, failure = bench_runs.train_verdict(tmp_path / "p.params", tmp_path, 6, bench=bench)
+    assert failure is None and figures["iir"] == 3
+    log = (tmp_path / "train.log").read_text()
+    assert "+timeout_adapt=6250" in log and "+k=6" in log

@@ -824,11 +824,12 @@ void set_k_from_plusarg(Bench &b)
     vistap_set_k(static_cast<unsigned>(k));
 }
 
-// +cdr_gain=N and +adapt=N replace the reset values of CDR_GAIN and ADAPT, for trials
+// +cdr_gain=N, +adapt=N and +timeout_adapt=N replace the reset values of CDR_GAIN, ADAPT and TIMEOUT_ADAPT
 void set_gains_from_plusargs(Bench &b)
 {
     for (auto [name, address] : {std::pair<const char *, uint32_t>{"cdr_gain", VISTAP_CDR_GAIN},
-                                 std::pair<const char *, uint32_t>{"adapt", VISTAP_ADAPT}}) {
+                                 std::pair<const char *, uint32_t>{"adapt", VISTAP_ADAPT},
+                                 std::pair<const char *, uint32_t>{"timeout_adapt", VISTAP_TIMEOUT_ADAPT}}) {
         if (!b.has(name))
             continue;
         double value = std::strtod(b.text(name, "").c_str(), nullptr);
@@ -878,6 +879,7 @@ void case_train(Bench &b)
 {
     int result = train(b);
     b.must_run();
+    figure("bringup_end_us", b.time_us());
     if (result == VISTAP_OK) {
         vistap_clear_counters();
         b.run_us(b.number("run_us", 2.0));

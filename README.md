@@ -7,16 +7,19 @@ from the pad to 64 CMOS outputs at 312.5 MHz (32 data and 32 edge samples a word
 (DT) tap and one IIR tap whose amplitude and time constant are both set by codes. Edge samples for
 a bang-bang CDR and edge-based adaptation come out beside the data.
 
-This release runs the whole lane on transistors at all four corners of the specification and
-carries PRBS7 without error at each of them, with codes from a temporary rule. The logic, the
-real-number model, termination calibration and the layout come later; `signoff/pending` lists
-everything that is not built or not met yet.
+This release runs the whole lane on transistors at all four corners of the specification with
+the codes that its logic found on the real-number model, and carries PRBS7 without error at each
+of them. The logic (SystemVerilog in `rtl/`), its C bring-up code (`sw/`) and the model
+(`model/`) train the lane from reset: the logic calibrates the termination, locks the CDR and
+adapts the DT and IIR taps on the model, whose parameters come from block simulations at the same
+corner. Termination calibration on transistors, the logic's OpenROAD flow and the layout come
+later; `signoff/pending` lists everything that is not built or not met yet.
 
-    make lane        # set up (Python venv), then the whole transistor lane at the typical corner (about 12.5 CPU minutes)
-    make test        # the measurement code's tests and the generated-file check
+    make lane        # set up, build the logic bench, then characterise, train and run the transistor lane at typical (about 14 CPU minutes)
+    make test        # the tests of our own code, the RTL's lint and synthesis check, and the generated-file check
 
-Both need the machine's tools: ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT` and `signoff`,
-the project's sign-off command. `signoff run signoff/vistap.toml` runs the benches that the rows
+Both need the machine's tools: ngspice 45, Verilator, Icarus Verilog, Yosys, gcc, the IHP
+SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff run signoff/vistap.toml` runs the benches that the rows
 use at every corner and judges each row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is
 signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `bash .ci/run` is what CI runs on a clean clone.
@@ -45,6 +48,9 @@ signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/
  4 streams (data even, data odd, edge even, edge odd) ── demux_cml 1:2 on CK2, then 1:2 on CK4
    ── 16 × cml2cmos ── 16 × demux_cmos 1:4 ── Q[63:0]
  CK4 ── cml2cmos ── clkdiv_cmos ── PH0..PH3, CK312
+
+ Q[63:0], CK312 ── logic (rtl/, APB registers on PCLK) ── 64-bit data and edge words at 156.25 MHz
+                   └─ TCODE, DT, IIR and TAU codes, both interpolators' lines ── back to the lane
 ```
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason
@@ -111,16 +117,19 @@ the typical lane run of the same CI run, and the channel's loss and pulse in
 ## Lane bench
 
 `benches/lane.py` is the `lane` command bench. At its corner it builds every deck from
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the corner's vdd and vcc, characterises the front
-end and the clock path, picks the codes, and then runs the corner's whole transistor deck: the
-bench transmitter sends 420 PRBS7 bits through the channel into the pads, the 5 GHz I and Q clocks
-come from 50 ohm per side with 30 ps edges through 10 pF, and IREF from a current source with
-10 Mohm beside it. It aligns the 64 outputs with the bits sent and prints `errors`, `bits`,
-`eye_height_mv`, `energy_pj_per_bit` (vcc, vdd and IREF supplies, every clock buffer inside the
-lane), the highest voltage across any sg13_lv device, the capture margins of both CML
-demultiplexer stages, the edges of CKD, CKE, CK2 and CK4, the output change times against CK312
-and its own CPU time. It exits non-zero when a simulation fails, an operating point fails its
-check or a figure cannot be measured.
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST` with the corner's vdd and vcc, characterises the blocks
+(model/characterise.py), trains the logic on the model from reset, and then runs the corner's
+whole transistor deck with the codes that the logic found: the bench transmitter sends 420 PRBS7
+bits through the channel into the pads, the 5 GHz I and Q clocks come from 50 ohm per side with
+30 ps edges through 10 pF, and IREF from a current source with 10 Mohm beside it. It aligns the
+64 outputs with the bits sent and prints `errors`, `bits`, `eye_height_mv`, `energy_pj_per_bit`
+(vcc, vdd and IREF supplies, every clock buffer inside the lane), the highest voltage across any
+sg13_lv device, the capture margins of both CML demultiplexer stages, the edges of CKD, CKE, CK2
+and CK4, the output change times against CK312 and its own CPU time. The model then runs on the
+lane's own bits with the same codes, and the bench prints the model's eye against the lane's
+(`model_eye_error_pct`) and compares every edge decision of the two. It prints the TCODE and the
+codes it ran at. It exits non-zero when a simulation fails, an operating point fails its check
+or a figure cannot be measured.
 
 Every deck of the bench runs under KLU with Gear integration and `rshunt = 1e9`. The clocks and
 the transmitter are behavioural sources behind their 50 ohm, so the simulator's step follows the
@@ -136,22 +145,61 @@ VBN, VBL, VCAS and VTERM within 5% of a reference bias block on supplies of its 
 HBT collector within its rails. doc/notes/lane-slow-corner-operating-point.md tells how this
 start came about.
 
-### Temporary code rule
+## Training on the model
 
-Until the logic and the model exist, the lane's codes come from this rule, applied to a
-characterisation at the same corner. It is temporary and goes when the logic finds the codes.
+The lane's codes come from the logic, trained on the real-number model at the same corner. The
+characterisation (model/characterise.py, at most 4 CPU minutes a corner in the plan) measures the
+blocks on the schematic and writes the model's parameters into its run folder:
 
-1. Pulse: two copies of the front end (pads to summers, latches D and E as loads, taps at code 0)
-   receive the same PRBS7 but for one flipped bit; the difference of their summer outputs is the
-   bit's pulse at the latch D input.
-2. PI code: one transient of the data clock path (clkin, pi, clkdrv and all its latch loads)
-   steps the code through 0, 16, 32 and 48; the CKD rising instant is interpolated linearly
-   within each quadrant, and the code whose instant lies nearest the pulse peak (modulo one UI)
-   is taken. The edge code is 16 above.
-3. Taps: copies of the dfe block with bench sources in place of the latches give the DT
-   tap's response at code 31 and the IIR tap's at code 31 for each of the 8 time-constant codes.
-   The IIR time constant and amplitude are the least-squares fit of post-cursors 2 to 8; the DT
-   code is what is left of the first post-cursor over the DT tap's step. TCODE is fixed at 16.
+1. Termination: a DC run of the term block at every TCODE, then termination calibration on the
+   model, with the logic's own binary search in the Verilator bench against the model's
+   comparator.
+2. Pulse: two copies of the front end (pads to summers, latches D and E as loads, taps at code 0)
+   at the calibrated TCODE receive the same PRBS7 but for one flipped bit; the difference of their
+   summer outputs is the bit's pulse at the latch D input, kept on a 1 ps grid.
+3. Sampling instants: one transient of the clock path with all its latch loads steps both
+   interpolators through all 64 codes and gives the rising and falling instants of CKD and CKE at
+   the latch clock pins, absolute in the bench's time base.
+4. Taps: copies of the dfe block with bench sources in place of the latches give the DT tap's
+   response at several codes and the IIR tap's at every TAUCODE and several codes.
+5. The latch offset (6.53 mV at 3 sigma, from the latch bench) and the latch noise and random
+   jitter, which ngspice's silent devices cannot give and which are assumed (1 mV and 1 ps).
+6. The data-tap correction factor k, solved from the pulse and the tap responses
+   (doc/notes/model-correction-factor.md).
+
+The model (model/lane_model.sv) works one UI at a time: the latch input at each sampling instant
+is the sum of the pulse over past bits less the DT and IIR taps' responses over past decisions,
+with the half-rate structure of the lane, the PI table of the code present, and the latches'
+offsets. The logic runs on it in the Verilator bench (build/logic/vistap_bench) under the C
+bring-up code from the release of reset to track, and the codes it holds then are the lane's.
+
+The `model` command bench (benches/model.py) runs the same characterisation and training and
+prints the settling time, the code moves on a 1010 clock pattern, the adaptation penalty and a
+jitter tolerance estimate at 10 MHz, all figures of the model.
+
+## Logic
+
+The logic in `rtl/` takes the lane's 64 outputs on CK312, forms the 64-bit data and edge words at
+156.25 MHz, and drives every code of the lane: TCODE, the DT and IIR amplitudes, the IIR time
+constant and both interpolators' thermometer lines. Its register side runs on the host's APB
+clock with its own reset and reaches CK312 through handshake synchronisers, so a missing lane
+clock never hangs the bus. A sequencer steps through clock check, calibration, lock, adaptation
+and track, each with a time-out and a status code. doc/logic.md describes it, doc/registers.md
+holds the register map, and `sw/vistap.h` and `sw/vistap_bringup.c` are the C bring-up code. A
+test holds the register table, the C header and the RTL's address decode to one another, and
+another reads the RTL in Verilator (lint), Icarus and Yosys (synthesis without latches).
+
+| Command bench | Runs | Prints, and the rows it holds |
+|---|---|---|
+| logic | the RTL, the C code and the model in Verilator, eight cases (no corners) | `failures`, `cases` (`logic_bench_failures`, `logic_bench_cases`) |
+| reset | the RTL in Icarus through both resets (no corners) | `unknown_bits`, `checked_bits` (`reset_unknown_outputs`, `reset_outputs_checked`) |
+| model | characterisation, then the logic and the model from reset, at every corner | `settle_us`, `clock_pattern_moves`, `jtol_10mhz_uipp`, `adaptation_penalty_pct` (`adaptation_settled`, `clock_pattern_frozen`, `jitter_tolerance`) |
+| lane | as model, then the transistor lane with the codes found, at every corner | as described above (`prbs_*`, `eye_height`, `energy`, `model_eye_agreement`, `lane_lv_max`) |
+
+`make budget` prints the link budget from the typical model parameters (model/link_budget.py:
+loss, cursors, noise, jitter and energy tables; it writes the channel as a Touchstone file under
+build/ and reads it back through scikit-rf). `make training-plot` and `make bathtub-plot` draw
+the training trace and the bathtub in `doc/plots/`.
 
 ## Block benches
 
@@ -172,8 +220,13 @@ from the deck's reference bias block or an HBT collector outside its rails.
 ## Faults
 
 A `[[fault]]` entry is a patch that `signoff` applies to a copy of the project, and the row it
-names must then fail. `tests/faults/iir_switch_lv.patch` draws the IIR filter's plate switches
-as sg13_lv NMOS, whose gates then swing to vcc, and `power_up_lv_max` must fail.
+names must then fail.
+
+| Fault | Slip | Row that must fail |
+|---|---|---|
+| iir_switch_lv | the IIR filter's plate switches drawn as sg13_lv NMOS, whose gates then swing to vcc | `power_up_lv_max` |
+| dt_tap_polarity | a DT tap pair of the summer wired with its collectors swapped; the characterisation carries it into the model, where adaptation runs DT to its end and cannot settle | `adaptation_settled` |
+| adapter_sign | the adapter's sign reversed, so every rule steps away from its balance | `logic_bench_failures` |
 
 ## Crossed corners
 
@@ -189,10 +242,13 @@ stands in `signoff/pending`.
 |---|---|
 | circuits/ | the blocks, one subcircuit a file, and the lane top |
 | channel/ | the channel generator (`make_channel.py`, which writes `channel.sp`) and the bench transmitter |
-| benches/ | ngspice decks of the block benches, the `channel` and `lane` command benches, and `measure/`, the measurement code |
+| benches/ | ngspice decks of the block benches, the command benches (`channel`, `lane`, `model`, `logic`, `reset`), the logic bench's top and C++ main, and `measure/`, the measurement code |
+| model/ | the real-number model, the characterisation, the link budget and the model's plots |
+| rtl/ | the logic, one module a file |
+| sw/ | the C bring-up code and its header |
 | signoff/ | `vistap.toml`, the locked limits and `pending` |
-| tests/ | tests of the measurement code and the benches' failure paths; `tests/cases/` holds inputs written here and `tests/faults/` the planted circuit faults |
-| doc/ | `design_review.rst`, the channel's and the logic's descriptions, `notes/` (one note for each design failure met, with cause and fix), `plots/` |
+| tests/ | tests of our own code and the benches' failure paths; `tests/cases/` holds inputs written here (among them the typical model parameters, written by the model bench) and `tests/faults/` the planted faults |
+| doc/ | `design_review.rst`, the channel's and the logic's descriptions, the register map, `notes/` (one note for each design failure met, with cause and fix), `plots/` |
 
 `make plots` remakes the channel plot; `benches/plot_eye.py RUN_FOLDER` draws the eye plot from a
 lane run's folder.

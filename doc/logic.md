@@ -181,9 +181,11 @@ counts as failed and fails the bench.
 | tail_change | +tail_scale=0.5 +tail_change_ui=150000 | after the channel's tail changes, the IIR amplitude or time constant moves, the correction is removed, the DT rule restarts, and all three settle again with the correction back |
 
 The model and lane benches call five more cases: calibrate, train, clock_pattern, jtol and fixed.
-They print figures (`name = value`) for their callers to judge. For trials, +cdr_gain=N and
-+adapt=N write CDR_GAIN and ADAPT before the bring-up of train, clock_pattern, jtol and
-tail_change, and +switch_ns=N delays the switch to 1010 of clock_pattern by N ns.
+They print figures (`name = value`) for their callers to judge. +cdr_gain=N, +adapt=N and
++timeout_adapt=N write CDR_GAIN, ADAPT and TIMEOUT_ADAPT before the bring-up of train,
+clock_pattern, jtol and tail_change, and +switch_ns=N delays the switch to 1010 of clock_pattern
+by N ns. The model bench trains with TIMEOUT_ADAPT at 20 us, so that a slow settling is measured
+rather than cut off by the sequencer's own 8 us.
 
 The reset bench (benches/reset.py) runs vistap_logic in Icarus through presetn with both clocks
 running, reads every register, and then holds and releases the lane side with

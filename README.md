@@ -59,30 +59,61 @@ gives the supplies, bias lines, signal levels and timing plan.
 
 ## Results
 
-All figures come from the schematic (no layout exists yet). They were printed by the CI run of
-2026-12-20 (`bash .ci/run` on a clean clone of commit 0676435 with an empty HOME, 15.8 minutes
-and 95.3 CPU minutes), whose `signoff run signoff/vistap.toml` ended SIGNOFF OPEN (everything that failed is listed in `signoff/pending`), in the bench named
-in each row.
+No layout exists yet. The lane's figures come from the schematic, and the training figures from
+the real-number model with parameters characterised from the schematic at the same corner. All
+were printed by the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit ae7c05c with
+an empty HOME, 23.6 minutes and 130.5 CPU minutes), whose `signoff run signoff/vistap.toml` ended
+SIGNOFF OPEN (everything that failed is listed in `signoff/pending`), in the bench named in each
+table. 26 of the specification's 38 binding rows are met, every one of the project's own rows,
+and all three faults are caught.
 
-The lane, pads to the 64 outputs, at each corner (lane bench):
+The lane, pads to the 64 outputs, at each corner with the codes that the logic found on the model
+(lane bench, schematic; the model's figures in it are the model's):
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| PRBS7 errors at 10 Gb/s | 0 in 288 bits | 0 in 288 | 0 in 288 | 0 in 288 | 0 in at least 254 |
-| eye height at the data latch inputs | 168.2 mVppd | 167.5 | 191.8 | 162.6 | at least 50 |
-| energy, every supply and clock buffer | 13.00 pJ/bit | 11.79 | 11.53 | 14.45 | at most 14 at typical |
-| vcc and vdd current | 50.9, 2.14 mA | 48.8, 1.72 | 47.8, 1.51 | 53.6, 2.90 | |
-| edge samples against their equal neighbours | 0 wrong of 161 | 0 of 162 | 0 of 160 | 0 of 162 | |
-| pulse at the latch D input: main, first post-cursor | 195.4, 36.7 mV | 193.6, 32.1 | 219.0, 37.5 | 198.3, 42.9 | |
-| codes from the temporary rule: DT, IIR, TAU, PI data | 4, 17, 6, 59 | 4, 15, 7, 25 | 5, 16, 7, 58 | 4, 21, 6, 62 | |
-| first CML demultiplexer stage, worst setup and hold | 62.6, 34.6 ps | 75.7, 19.8 | 69.7, 26.7 | 50.9, 46.8 | 20 ps in the plan |
-| second stage, worst setup and hold | 219.3, 179.3 ps | 226.0, 171.6 | 219.7, 177.9 | 214.5, 184.6 | 20 ps in the plan |
-| 20-80% edges of CKD, CKE, CK2, CK4 | 19.3, 19.3, 19.8, 18.7 ps | 23.6, 24.1, 24.5, 24.6 | 20.3, 20.4, 19.2, 19.6 | 15.6, 15.6, 15.6, 15.2 | 25 ps in the plan |
-| 64 outputs change after CK312 falls | 234 to 324 ps | 318 to 390 | 317 to 379 | 159 to 343 | |
+| PRBS7 errors at 10 Gb/s, in bits compared | 0, 288 | 0, 288 | 0, 288 | 0, 288 | 0 in at least 254 |
+| eye height at the data latch inputs | 169.0 mVppd | 156.4 | 181.0 | 180.9 | at least 50 |
+| model eye height, same bits and codes | 170.9 mVppd | 158.6 | 181.5 | 176.6 |  |
+| model eye against the lane's | 1.16 % | 1.40 | 0.30 | 2.35 | at most 20 |
+| edge decisions unlike the model's: at crossings, between equal bits, of compared | 77, 0, 315 | 77, 0, 315 | 77, 0, 315 | 67, 0, 315 |  |
+| energy, every supply and clock buffer | 12.99 pJ/bit | 11.78 | 11.52 | 14.49 | at most 14 at typical |
+| vcc and vdd current | 50.9, 2.1 mA | 48.7, 1.7 | 47.7, 1.5 | 53.8, 2.9 |  |
+| edge samples against their equal neighbours, wrong of checked | 0, 161 | 0, 160 | 0, 161 | 0, 161 |  |
+| pulse at the latch D input: main, first post-cursor | 192.8, 35.5 mV | 184.9, 32.1 | 209.0, 35.5 | 202.6, 42.0 |  |
+| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 4, 15, 4, 56 | 25, 4, 11, 7, 53 | 24, 5, 12, 7, 55 | 9, 4, 19, 6, 59 |  |
+| k of the data-tap correction, in 1/32 | 6 | 10 | 11 | 4 |  |
+| first CML demultiplexer stage, worst setup and hold | 62.3, 34.7 ps | 74.6, 19.8 | 69.4, 26.6 | 50.9, 47.1 | 20 ps in the plan |
+| second stage, worst setup and hold | 219.3, 179.3 ps | 226.1, 171.7 | 219.7, 177.9 | 214.3, 184.8 | 20 ps in the plan |
+| 20-80% edges of CKD, CKE, CK2, CK4 | 19.4, 19.3, 19.8, 18.9 ps | 24.0, 24.0, 24.6, 24.4 | 20.4, 20.5, 19.2, 19.6 | 16.0, 16.2, 16.3, 15.4 | 25 ps in the plan |
+| 64 outputs change after CK312 falls | 234, 324 ps | 318, 391 | 317, 379 | 159, 343 |  |
 | highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.224 | 1.311 | at most 1.32 |
-| CPU time of the lane bench | 12.5 min | 14.8 | 14.3 | 14.4 | 15 in the plan |
+| CPU time: characterisation, whole lane bench | 3.5, 13.6 min | 3.7, 15.8 | 3.9, 15.9 | 3.9, 16.1 | 4 and 15 in the plan |
 
-The block benches at the same corners (worst over the four unless a corner is named):
+Training on the model at each corner (model bench; figures of the model, from reset):
+
+| Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
+|---|---|---|---|---|---|
+| settling from reset | 4.78 us | 5.09 | 5.50 | 5.19 | at most 10 |
+| CDR lock from reset | 1.09 us | 1.09 | 1.09 | 0.89 | 3 in the plan |
+| adapted code moves on a 1010 clock pattern | 0 | 0 | 0 | 0 | 0 |
+| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.5 UIpp | 0.5 | 0.5 | 0.5 | at least 0.4 (stretch) |
+| adaptation penalty | 2.3 % | 6.3 | 5.3 | 2.8 | 10 in the plan |
+| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 4, 1, 15, 4, 56 | 25, 4, 1, 11, 7, 53 | 24, 5, 1, 12, 7, 55 | 9, 4, 2, 19, 6, 59 |  |
+| CPU time of the model bench | 3.8 min | 3.8 | 4.2 | 4.1 | 5 in the plan |
+
+The jitter tolerance is an estimate at a BER of 1e-12 from the worst sampling margin over ten
+10 MHz periods, with 1 ps of random jitter and 1 mV of latch noise, both assumed, as Gaussian
+tails; it gates nothing. The logic bench (eight cases, no corners) reported 0 failures, and the
+reset bench 0 unknown bits of 231 checked.
+
+Edge decisions of the lane and the model disagree only at crossings, where a locked edge sample
+sits within a few millivolts of zero and a difference well under a millivolt decides it; between
+two equal bits they agree everywhere. The energy row holds at typical only, and fast_cold's 14.49
+pJ/bit is printed for information.
+
+The block benches at the same corners (schematic, same CI run, worst over the four unless a
+corner is named):
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -100,19 +131,18 @@ The block benches at the same corners (worst over the four unless a corner is na
 | channel loss at 5 GHz | 16.46 dB | 16 to 17 | channel |
 | channel pulse against the inverse FFT of S21 | 0.0072 % | at most 5 | channel |
 
-The lane bench's CPU time varies from run to run: in the next CI run (commit 9fee720, the same
-decks) it took 12.9, 16.4, 15.3 and 16.6 minutes, so the 15-minute budget is not met with any
-margin, and it stands in `signoff/pending`. The largest interpolator step at fast_cold sits on
-its limit (5.00 ps, met). The slow_hot hold
-margin of the first demultiplexer stage is 0.2 ps under the plan's 20 ps, and the miss stands in
-`signoff/pending`. The zero-code tap rows print a few tenths of a millivolt,
-which the taps bench declares as printed so that signoff does not take them for a wrong unit.
-The circuit fault (a planted lv plate switch in the IIR filter) was caught by
-`power_up_lv_max` at 2.37 to 2.62 V.
+The lane bench took 13.6, 15.8, 15.9 and 16.1 CPU minutes at the four corners against the plan's
+15, with the characterisation (3.5 to 3.9 minutes) and the training included, so its CPU time
+stands in `signoff/pending`. The largest interpolator step at fast_cold sits on its limit
+(5.00 ps, met). The slow_hot hold margin of the first demultiplexer stage is 0.2 ps under the
+plan's 20 ps, and the miss stands in `signoff/pending`. The zero-code tap rows print a few tenths
+of a millivolt, which the taps bench declares as printed so that signoff does not take them for a
+wrong unit.
 
-The eye at the typical corner is in `doc/plots/eye_typical.png`, drawn by `make eye-plot` from
-the typical lane run of the same CI run, and the channel's loss and pulse in
-`doc/plots/channel_loss.png`.
+The eye at the typical corner is in `doc/plots/eye_typical.png` (drawn by benches/plot_eye.py, as
+`make eye-plot` does, from the typical lane run of the same CI run), the channel's loss and pulse in `doc/plots/channel_loss.png`, the training trace in
+`doc/plots/training_typical.png` and the model's bathtub in `doc/plots/bathtub_typical.png` (each
+names the command that made it, from the committed typical parameters).
 
 ## Lane bench
 

@@ -60,3 +60,18 @@ runs the budget was met with little to spare at slow_hot. The next CI run, of co
 miss stays in `signoff/pending`. What is left: a
 shorter run (one 32-bit word less still leaves 256 compared bits against the 254 required at
 the phase of CK312 seen so far, but not at every phase), and fewer MOS in clkdiv_cmos (232).
+
+## With the model and the logic
+
+The characterisation moved to model/characterise.py and grew: the termination at every TCODE,
+the calibration on the model, the sampling instants of all 64 codes for both latch clocks from
+one stepped transient, and the taps at more codes. Two changes paid for that. The
+characterisation's decks leave the HBT and resistor thermal nodes out of their initial state,
+which took the first point of each out of gmin stepping (the tap deck's first point took 73 of
+its 104 CPU s at slow_hot before), and the clock deck steps at 5 ps, the lane's own limit. The
+lane deck is unchanged. In the CI run of commit ae7c05c the characterisation took 3.5 to 3.9
+CPU minutes against its 4, training on the model a few seconds, and the whole bench 13.6, 15.8,
+15.9 and 16.1 minutes at typical, slow_hot, slow_cold and fast_cold, with the model bench's
+four runs and the circuit fault's four beside it on the eight cores. The lane deck's first point
+at slow_hot also falls back to gmin stepping; leaving its thermal nodes out of its `.ic` as well
+has not been tried.

@@ -94,6 +94,19 @@ def jitter_tolerance(params_path, folder, k, noise_mv, rj_ps, log):
     return passed, None
 
 
+def print_codes(codes):
+    print(f"tcode = {codes['tcode']}")
+    for name in ("dt", "dt_adapted", "iir", "tau", "pi_data"):
+        print(f"code_{name} = {codes[name]}")
+
+
+def print_cpu(characterised, start):
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
+    print(f"characterise_cpu_minutes = {characterised['cpu_minutes']:.4g}")
+    print(f"cpu_minutes = {cpu / 60:.4g}")
+
+
 def unsettled(corner, trained, codes, failure, characterised, start):
     """A training that ends in the adapt time-out is a measured result: adaptation had not settled
     when the sequencer gave up, so that instant is printed as settle_us, a lower bound. Every
@@ -102,20 +115,15 @@ def unsettled(corner, trained, codes, failure, characterised, start):
     if int(trained.get("error", -1)) != ADAPT_TIMEOUT_ERROR or "bringup_end_us" not in trained:
         print(f"model: {failure}".replace("=", " "), file=sys.stderr)
         return 1
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
     ended = trained["bringup_end_us"]
     print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the schematic")
     print(f"model: adaptation did not settle: the sequencer gave up at {ended:.4g} us with the adapt time-out, "
           f"so settle_us is printed as that instant, a lower bound ({failure})".replace("=", " "))
     print("model: not measured, as no settled codes exist: clock_pattern_moves, jtol_10mhz_uipp, "
           "adaptation_penalty_pct")
-    print(f"tcode = {codes['tcode']}")
-    for name in ("dt", "dt_adapted", "iir", "tau", "pi_data"):
-        print(f"code_{name} = {codes[name]}")
+    print_codes(codes)
     print(f"settle_us = {ended:.6g}")
-    print(f"characterise_cpu_minutes = {characterised['cpu_minutes']:.4g}")
-    print(f"cpu_minutes = {cpu / 60:.4g}")
+    print_cpu(characterised, start)
     return 0
 
 
@@ -167,21 +175,16 @@ def main():
         print(f"model: {error}".replace("=", " "), file=sys.stderr)
         return 1
 
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
     print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the schematic")
     print(f"model: BER estimated from the worst margin with {rj_ps:g} ps random jitter and {noise_mv:g} mV latch "
           f"noise, both assumed, as Gaussian tails")
-    print(f"tcode = {codes['tcode']}")
-    for name in ("dt", "dt_adapted", "iir", "tau", "pi_data"):
-        print(f"code_{name} = {codes[name]}")
+    print_codes(codes)
     print(f"k_32nds = {k}")
     print(f"assumed_rj_ps = {rj_ps:g}")
     print(f"assumed_noise_mv = {noise_mv:g}")
     for name, value in printed.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    print(f"characterise_cpu_minutes = {characterised['cpu_minutes']:.4g}")
-    print(f"cpu_minutes = {cpu / 60:.4g}")
+    print_cpu(characterised, start)
     for reason in unmeasured:
         print(f"model: not measured: {reason}", file=sys.stderr)
     return 1 if unmeasured else 0

@@ -2,11 +2,16 @@
 
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from measure import MeasureError, eye  # noqa: E402
+
 BENCH = ROOT / "build" / "logic" / "vistap_bench"
 TARGET_BER = 1e-12
 
@@ -111,15 +116,14 @@ def read_detail(path):
 def eye_height(ui, bits, values):
     """Worst over the two parities of ui of the lowest 1 less the highest 0 (negative when closed)."""
     ui, bits, values = (np.asarray(array, dtype=float) for array in (ui, bits, values))
-    eyes = []
+    eyes = {}
     for parity in (0, 1):
         chosen = (ui % 2) == parity
-        ones = values[chosen & (bits == 1)]
-        zeros = values[chosen & (bits == 0)]
-        if not (ones.size and zeros.size):
-            raise RunError(f"eye of parity {parity} needs both bit values ({ones.size} ones, {zeros.size} zeros)")
-        eyes.append(float(ones.min() - zeros.max()))
-    return min(eyes)
+        try:
+            eyes[parity] = eye.eye_height(values[chosen], bits[chosen])
+        except MeasureError as error:
+            raise RunError(f"eye of parity {parity}: {error}") from None
+    return eye.worst(eyes)[0]
 
 
 def penalty_pct(adapted, best):

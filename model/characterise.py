@@ -81,7 +81,11 @@ def termination(corner):
     spice.run(path, corner.folder / "term.raw")
     raw = read_raw(corner.folder / "term.raw")
     values = opcheck.point(raw, 0)
-    faults = opcheck.running_faults(values, opcheck.held_lines(values), opcheck.reference_lines(values))
+    # opcheck.check wants HBT collectors, which this deck lacks, so its bias-line part runs here
+    held = opcheck.held_lines(values)
+    if not held:
+        raise CharacterisationError(f"{path.name}: holds none of the bias lines {', '.join(opcheck.LINES)}")
+    faults = opcheck.running_faults(values, held, opcheck.reference_lines(values))
     if faults:
         raise CharacterisationError(f"{path.name}: operating point fails its check: {'; '.join(faults)}")
     ohms = {}

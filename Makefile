@@ -5,7 +5,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CORNER ?= typical
 
-.PHONY: setup lane model test plots eye-plot signoff generated clean logic-bench logic reset
+.PHONY: setup lane model test plots eye-plot signoff generated clean logic-bench logic reset layout layout-plot layout-antenna
 
 setup: $(VENV)/.done
 
@@ -16,11 +16,11 @@ $(VENV)/.done: requirements.txt
 
 # The lane on transistors at one corner, as CI runs it: characterisation, training on the model,
 # the transistor lane with the codes found
-lane: setup logic-bench
+lane: setup logic-bench layout
 	signoff sim signoff/vistap.toml lane --corner $(CORNER)
 
 # Characterisation and training on the model at one corner
-model: setup logic-bench
+model: setup logic-bench layout
 	signoff sim signoff/vistap.toml model --corner $(CORNER)
 
 test: setup generated logic-bench
@@ -33,7 +33,8 @@ channel/channel.sp: channel/make_channel.py
 generated: setup
 	$(PYTHON) channel/make_channel.py --check
 
-signoff: setup
+signoff: setup logic-bench layout
+	signoff run signoff/dfe.toml
 	signoff run signoff/vistap.toml
 
 clean:
@@ -64,6 +65,30 @@ logic: setup
 
 reset: setup
 	$(PYTHON) benches/reset.py
+
+# The drawn dfe block: its GDS, which signoff extracts for every bench that uses dfe, and its plot
+LAYOUT_GDS := build/layout/dfe.gds
+
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS): $(wildcard layout/*.py) $(VENV)/.done
+	$(PYTHON) layout/dfe.py $@
+
+# The kit's antenna rules, which signoff does not run on a drawn block
+ANTENNA_RUN := build/layout/antenna
+layout-antenna: $(LAYOUT_GDS)
+	rm -rf $(ANTENNA_RUN)
+	mkdir -p $(ANTENNA_RUN)
+	python3 $${PDK_ROOT:?PDK_ROOT is not set}/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$(LAYOUT_GDS) \
+		--topcell=dfe --antenna_only --run_dir=$(ANTENNA_RUN) > $(ANTENNA_RUN)/run.log 2>&1 \
+		|| { cat $(ANTENNA_RUN)/run.log; echo "layout-antenna: the kit's antenna deck did not run"; exit 1; }
+	test -f $(ANTENNA_RUN)/dfe_dfe_antenna.lyrdb || { echo "layout-antenna: no antenna report"; exit 1; }
+	if grep -q "<item>" $(ANTENNA_RUN)/dfe_dfe_antenna.lyrdb; then \
+		echo "layout-antenna: violations in $(ANTENNA_RUN)/dfe_dfe_antenna.lyrdb"; exit 1; fi
+	@echo "layout-antenna: the kit's antenna deck found no violation in $(LAYOUT_GDS)"
+
+layout-plot: $(LAYOUT_GDS)
+	$(PYTHON) layout/plot.py $(LAYOUT_GDS) doc/plots/dfe_layout.png
 
 plots: setup
 	$(PYTHON) channel/plot_channel.py build/plots/channel

@@ -3,7 +3,6 @@ dt_loop: DT loop with a marginal decision, the dfe between latches D and R of bo
 .include circuits/dfe.sp
 
 .param incm = 'vcc - 0.55'
-.param vbe = 0.85
 
 * Bit pattern at the summer inputs, one UI per bit, even bits sampled on the rising edges of
 * CKD: ones up to the odd bit three UI before the marked even bit, a 0 two UI before, then the
@@ -86,26 +85,15 @@ xdm1a rop ron ck2p ck2n s1a0p s1a0n s1a1p s1a1n vbn vcc 0 demux_cml itail=200u
 
 * starting guesses
 * From nets at 0 V the first Newton step sends the HBT self-heating nodes to NaN. Guesses on
-* the nodes next to HBT emitters and rshunt at 1 Gohm let the operating point finish in gmin
-* stepping.
+* the bias lines and the dfe's pins, and rshunt at 1 Gohm, let the operating point finish in
+* gmin stepping. The dfe's inner nets take no guess, because the extracted block names only its
+* labelled nets.
 .options rshunt=1e9
 .nodeset v(vbn)=0.9 v(vbl)=0.5 v(vcas)={0.52*vcc} v(iref)=0.9 v(irefr)=0.9 v(vbnr)=0.9 v(vblr)=0.5
 .nodeset v(ctp)={incm+0.1} v(ctn)={incm-0.1}
 .nodeset v(sep)={vcc-0.2} v(sen)={vcc-0.2} v(sop)={vcc-0.2} v(son)={vcc-0.2}
 .nodeset v(dep)={vcc-0.12} v(den)={vcc-0.12} v(dop)={vcc-0.12} v(don)={vcc-0.12}
 .nodeset v(rep)={vcc-0.12} v(ren)={vcc-0.12} v(rop)={vcc-0.12} v(ron)={vcc-0.12}
-.nodeset v(xdfe.fbp)={vcc-0.12} v(xdfe.fbn)={vcc-0.12} v(xdfe.drvp)={vcc-0.12} v(xdfe.drvn)={vcc-0.12}
-.nodeset v(xdfe.xiirf.fp)={vcc-0.12} v(xdfe.xiirf.fn)={vcc-0.12}
-.nodeset v(xdfe.iirp)={vcc-0.12-vbe} v(xdfe.iirn)={vcc-0.12-vbe}
-.nodeset v(xdfe.itaili)={vcc-0.12-vbe} v(xdfe.itape)={0.938*vcc-0.12-vbe} v(xdfe.itapo)={0.938*vcc-0.12-vbe}
-.nodeset v(xdfe.xsume.e1)={incm-vbe} v(xdfe.xsume.e2)={incm-vbe} v(xdfe.xsume.em)={incm-vbe-0.07}
-.nodeset v(xdfe.xsumo.e1)={incm-vbe} v(xdfe.xsumo.e2)={incm-vbe} v(xdfe.xsumo.em)={incm-vbe-0.07}
-.nodeset v(xdfe.xsume.vcb)={0.938*vcc} v(xdfe.xsumo.vcb)={0.938*vcc}
-.nodeset v(xdfe.xsume.c5)={0.938*vcc-vbe} v(xdfe.xsume.c6)={0.938*vcc-vbe}
-.nodeset v(xdfe.xsumo.c5)={0.938*vcc-vbe} v(xdfe.xsumo.c6)={0.938*vcc-vbe}
-.nodeset v(xdfe.xsume.e5)={vcc-0.12-2*vbe} v(xdfe.xsume.e6)={vcc-0.12-2*vbe}
-.nodeset v(xdfe.xsumo.e5)={vcc-0.12-2*vbe} v(xdfe.xsumo.e6)={vcc-0.12-2*vbe}
-.nodeset v(xdfe.xfbmux.ea)={vcc-0.12-vbe} v(xdfe.xfbmux.eb)={vcc-0.12-vbe}
 
 .control
 set num_threads=1

@@ -19,8 +19,8 @@ import characterise  # noqa: E402
 import params  # noqa: E402
 import transmitter  # noqa: E402
 from lane_deck import (BIT_RATE, IREF, LANE_SUPPLIES, PERIOD, TX_DELAY, UI, clock_holds, clock_sources,  # noqa: E402
-                       code_sources, corner_from_environment, lane_devices, lane_subcircuit, pi_sources, run_deck,
-                       start_current, supplies)
+                       code_sources, corner_from_environment, lane_devices, lane_subcircuit, netlist_kind,
+                       pi_sources, run_deck, start_current, supplies)
 from measure import MeasureError, compare, demux_map, energy, eye, margins, timing  # noqa: E402
 from measure.devices import max_device_voltage  # noqa: E402
 
@@ -310,7 +310,7 @@ def model_comparison(corner, params_path, codes, bits, samples, lane_edges):
     pattern = folder / "lane_bits.txt"
     pattern.write_text("".join(f"{bit}\n" for bit in bits))
     dump = folder / "model_fixed.dump"
-    # the schematic lane has no mismatch and no noise, so the model's latches get no offset
+    # the transistor lane has no mismatch and no noise, so the model's latches get no offset
     bench_runs.run_case("fixed", params_path, folder, [
         f"+tcode={codes['term']}", f"+dt={codes['dt']}", f"+iir={codes['iir']}", f"+tau={codes['tau']}",
         f"+pi_data={codes['pi_data']}", f"+pattern=file:{pattern}", "+pattern_at_dump", f"+run_ui={MODEL_RUN_UI}",
@@ -351,7 +351,8 @@ def main():
         devices = lv_devices(corner)
         records, characterised = characterise.characterise(corner, log=lambda text: print(f"lane: {text}"))
         params_path = params.write(corner.folder / characterise.PARAMS_NAME, records,
-                                   f"`.venv/bin/python benches/lane.py` under signoff at {corner.name} (schematic)")
+                                   f"`.venv/bin/python benches/lane.py` under signoff at {corner.name} "
+                                   f"({netlist_kind(corner)})")
         trained = bench_runs.train(params_path, corner.folder, records["k"])
         codes = {"term": trained["tcode"], "dt": trained["dt"], "iir": trained["iir"], "tau": trained["tau"],
                  "pi_data": trained["pi_data"], "pi_edge": (trained["pi_data"] + 16) % 64}
@@ -367,7 +368,8 @@ def main():
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (used.ru_utime - start.ru_utime) + (used.ru_stime - start.ru_stime)
-    print(f"lane: corner {corner.name}, {LANE_BITS} PRBS7 bits sent, {LANE_STOP * 1e9:g} ns simulated, schematic")
+    print(f"lane: corner {corner.name}, {LANE_BITS} PRBS7 bits sent, {LANE_STOP * 1e9:g} ns simulated, "
+          f"{netlist_kind(corner)}")
     print(f"lane: codes found by the logic on the model: term {codes['term']} dt {codes['dt']} iir {codes['iir']} "
           f"tau {codes['tau']} pi data {codes['pi_data']} pi edge {codes['pi_edge']}")
     for note in notes:

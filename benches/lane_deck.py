@@ -205,13 +205,35 @@ xbiasref irefr vbnr vblr vcasr vtermr vccr vddr 0 bias"""
 OPTIONS = ".options method=gear rshunt=1e9 klu"
 
 
+# Once the dfe is drawn, signoff's netlist holds it as extracted from the layout (flat, with the
+# schematic's ports), and circuits/dfe.sp must not define it a second time.
+SUBCKT = re.compile(r"^[ \t]*\.subckt[ \t]+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def netlist_cells(path):
+    """Names of the subcircuits that a netlist file defines, lower case."""
+    return {name.lower() for name in SUBCKT.findall(Path(path).read_text(errors="replace"))}
+
+
+def dfe_files(corner):
+    """circuits/dfe.sp, or nothing where signoff's netlist holds the dfe."""
+    return [] if "dfe" in netlist_cells(corner.netlist) else [DFE]
+
+
+def netlist_kind(corner):
+    """What the run simulates, for its reports: the dfe as extracted (kit devices only) or the schematic."""
+    if dfe_files(corner):
+        return "schematic"
+    _, statements = netlist.subcircuit(corner.netlist.read_text(errors="replace"), "dfe", str(corner.netlist))
+    cells = {[token for token in statement.split() if "=" not in token][-1] for statement in statements.values()}
+    return "schematic with the dfe extracted from its layout" if cells <= set(netlist.KIT_CELLS) else "schematic"
+
+
 def deck(corner, title, body, netlist_path=None):
+    includes = [corner.header, netlist_path or corner.netlist, CHANNEL] + dfe_files(corner) + [LANE]
+    include_lines = "\n".join(f'.include "{path}"' for path in includes)
     return f"""* {title} at {corner.name}
-.include "{corner.header}"
-.include "{netlist_path or corner.netlist}"
-.include "{CHANNEL}"
-.include "{DFE}"
-.include "{LANE}"
+{include_lines}
 {OPTIONS}
 {body}
 .end
@@ -374,9 +396,13 @@ def run_deck(corner, name, title, body, top_lines, analysis, saves=(), prefixes=
 
 
 def lane_devices(corner, top_lines, models):
-    """Devices of the given models below the top-level lines, from the netlist, the dfe and the lane."""
-    text = corner.netlist.read_text() + "\n" + DFE.read_text() + "\n" + LANE.read_text()
-    return netlist.devices(text, top_lines, models, source=f"{corner.netlist}, {DFE} and {LANE}")
+    """Devices of the given models below the top-level lines, from the netlist, the dfe and the lane.
+
+    With the dfe extracted, its devices are those of the flat netlist, named as Magic wrote them.
+    """
+    paths = [corner.netlist] + dfe_files(corner) + [LANE]
+    text = "\n".join(path.read_text() for path in paths)
+    return netlist.devices(text, top_lines, models, source=", ".join(str(path) for path in paths))
 
 
 

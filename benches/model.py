@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import bench_runs  # noqa: E402
 import characterise  # noqa: E402
 import params  # noqa: E402
-from lane_deck import corner_from_environment  # noqa: E402
+from lane_deck import corner_from_environment, netlist_kind  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 # Sinusoidal jitter at 10 MHz, rising until the estimate at 1e-12 fails
@@ -116,7 +116,8 @@ def unsettled(corner, trained, codes, failure, characterised, start):
         print(f"model: {failure}".replace("=", " "), file=sys.stderr)
         return 1
     ended = trained["bringup_end_us"]
-    print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the schematic")
+    print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the "
+          f"{netlist_kind(corner)}")
     print(f"model: adaptation did not settle: the sequencer gave up at {ended:.4g} us with the adapt time-out, "
           f"so settle_us is printed as that instant, a lower bound ({failure})".replace("=", " "))
     print("model: not measured, as no settled codes exist: clock_pattern_moves, jtol_10mhz_uipp, "
@@ -137,7 +138,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         records, characterised = characterise.characterise(corner, log=lambda text: print(f"model: {text}"))
         params_path = params.write(folder / characterise.PARAMS_NAME, records,
-                                   f"`.venv/bin/python benches/model.py` under signoff at {corner.name} (schematic)")
+                                   f"`.venv/bin/python benches/model.py` under signoff at {corner.name} "
+                                   f"({netlist_kind(corner)})")
         k = int(records["k"])
         noise_mv, rj_ps = float(records["latch_noise_mv"]), float(records["rj_ps"])
 
@@ -154,7 +156,7 @@ def main():
                 printed[f"train_{name}"] = trained[name]
         params.write(folder / "trained.params", {**records, "dt_code": codes["dt"], "iir_code": codes["iir"],
                                                  "tau_code": codes["tau"], "pi_data_code": codes["pi_data"]},
-                     f"benches/model.py at {corner.name} (schematic), with the codes that the logic found")
+                     f"benches/model.py at {corner.name} ({netlist_kind(corner)}), with the codes that the logic found")
 
         pattern = bench_runs.run_case("clock_pattern", params_path, folder, training(k))
         if "clock_pattern_moves" in pattern:
@@ -175,7 +177,8 @@ def main():
         print(f"model: {error}".replace("=", " "), file=sys.stderr)
         return 1
 
-    print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the schematic")
+    print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the "
+          f"{netlist_kind(corner)}")
     print(f"model: BER estimated from the worst margin with {rj_ps:g} ps random jitter and {noise_mv:g} mV latch "
           f"noise, both assumed, as Gaussian tails")
     print_codes(codes)

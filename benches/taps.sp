@@ -16,10 +16,11 @@ iirefr 0 irefr 100u
 xbiasref irefr vbnr vblr vcasr vtermr vcc vdd 0 bias
 
 * starting guesses
-* From nets at 0 V the first Newton step sends the HBT self-heating nodes to NaN, and the
-* operating points then need gmin or source stepping, which at fast_cold returned a state with
-* some sources at other values. Guesses on every node next to an HBT emitter avoid that, and
-* rshunt at 1 Gohm lets the rest finish in gmin stepping.
+* From nets at 0 V the first Newton step sends the HBT self-heating nodes to NaN. Guesses on the
+* nets next to HBT emitters outside the dfe and rshunt at 1 Gohm let the operating point finish
+* in gmin stepping. Inside the dfe, whose extracted layout names only its labelled nets, only the
+* IIR filter nodes take a guess: without it the operating point at IIR code 31 and TAUCODE 7
+* failed on every mismatch sample at typical, gmin and source stepping included.
 .options rshunt=1e9
 .param vbe = 0.85
 .nodeset v(vbn)=0.9 v(vbl)=0.5 v(vcas)={0.52*vcc} v(iref)=0.9 v(irefr)=0.9 v(vbnr)=0.9 v(vblr)=0.5
@@ -27,21 +28,7 @@ xbiasref irefr vbnr vblr vcasr vtermr vcc vdd 0 bias
 .nodeset v(rop)={vcc-0.12} v(ron)={vcc-0.12} v(rep)={vcc-0.12} v(ren)={vcc-0.12}
 .nodeset v(dep)={vcc-0.12} v(den)={vcc-0.12} v(dop)={vcc-0.12} v(don)={vcc-0.12}
 .nodeset v(sep)={vcc-0.2} v(sen)={vcc-0.2} v(sop)={vcc-0.2} v(son)={vcc-0.2}
-.nodeset v(xdfe.fbp)={vcc-0.12} v(xdfe.fbn)={vcc-0.12} v(xdfe.drvp)={vcc-0.12} v(xdfe.drvn)={vcc-0.12}
 .nodeset v(xdfe.xiirf.fp)={vcc-0.12} v(xdfe.xiirf.fn)={vcc-0.12}
-.nodeset v(xdfe.iirp)={vcc-0.12-vbe} v(xdfe.iirn)={vcc-0.12-vbe}
-.nodeset v(xdfe.itaili)={vcc-0.12-vbe} v(xdfe.itape)={0.938*vcc-0.12-vbe} v(xdfe.itapo)={0.938*vcc-0.12-vbe}
-.nodeset v(xdfe.xfbmux.ea)={vcc-0.12-vbe} v(xdfe.xfbmux.eb)={vcc-0.12-vbe} v(xdfe.xfbmux.es)={ckcm-vbe}
-.nodeset v(xdfe.xdte.cas)={0.52*vcc-vbe} v(xdfe.xdto.cas)={0.52*vcc-vbe} v(xdfe.xiirdac.cas)={0.52*vcc-vbe}
-.nodeset v(xdfe.xsume.e1)={incm-vbe} v(xdfe.xsume.e2)={incm-vbe} v(xdfe.xsume.em)={incm-vbe-0.07}
-.nodeset v(xdfe.xsumo.e1)={incm-vbe} v(xdfe.xsumo.e2)={incm-vbe} v(xdfe.xsumo.em)={incm-vbe-0.07}
-.nodeset v(xdfe.xsume.dtbp)={0.938*vcc-0.12} v(xdfe.xsume.dtbn)={0.938*vcc-0.12}
-.nodeset v(xdfe.xsumo.dtbp)={0.938*vcc-0.12} v(xdfe.xsumo.dtbn)={0.938*vcc-0.12}
-.nodeset v(xdfe.xsume.vcb)={0.938*vcc} v(xdfe.xsumo.vcb)={0.938*vcc}
-.nodeset v(xdfe.xsume.c5)={0.938*vcc-vbe} v(xdfe.xsume.c6)={0.938*vcc-vbe}
-.nodeset v(xdfe.xsumo.c5)={0.938*vcc-vbe} v(xdfe.xsumo.c6)={0.938*vcc-vbe}
-.nodeset v(xdfe.xsume.e5)={vcc-0.12-2*vbe} v(xdfe.xsume.e6)={vcc-0.12-2*vbe}
-.nodeset v(xdfe.xsumo.e5)={vcc-0.12-2*vbe} v(xdfe.xsumo.e6)={vcc-0.12-2*vbe}
 .nodeset v(qdep)={vcc-0.12} v(qden)={vcc-0.12} v(qeep)={vcc-0.12} v(qeen)={vcc-0.12}
 .nodeset v(qdop)={vcc-0.12} v(qdon)={vcc-0.12} v(qeop)={vcc-0.12} v(qeon)={vcc-0.12}
 .nodeset v(xlde.ed)={vcc-0.2-vbe} v(xlee.ed)={vcc-0.2-vbe} v(xldo.ed)={vcc-0.2-vbe} v(xleo.ed)={vcc-0.2-vbe}
@@ -140,6 +127,19 @@ xleo sop son lkp lkn qeop qeon vbn vcc 0 latch
 set num_threads=1
 op
 write opcheck.raw
+
+* The IIR tail is measured against the fbmux output, the dfe's nets fbp and fbn, which the
+* layout labels. A failed test counts as absent.
+let found = 0
+if length(v(xdfe.fbp)) > 0
+  if length(v(xdfe.fbn)) > 0
+    let found = 1
+  end
+end
+if found = 0
+  echo "taps: no net xdfe.fbp or xdfe.fbn (the fbmux output) in the dfe"
+  quit 1
+end
 destroy all
 let ui = 100p
 let one = 0

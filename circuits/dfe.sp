@@ -1,4 +1,5 @@
 * dfe: both summers with their DT and IIR taps and the feedback multiplexer, the drawn block
+* Its wires are in its extraction (layout/dfe.py); those from its pins to the latches are in lane.sp.
 .subckt dfe INP INN DEP DEN DOP DON REP REN ROP RON CKP CKN SEP SEN SOP SON
 + DTC0 DTC1 DTC2 DTC3 DTC4 IIRC0 IIRC1 IIRC2 IIRC3 IIRC4 TAUC0 TAUC1 TAUC2
 + VBN VBL VCAS VCC VDD VSS
@@ -15,18 +16,17 @@ xiird fbp fbn drvp drvn itaili VCC VSS iir_driver
 xiirdac IIRC0 IIRC1 IIRC2 IIRC3 IIRC4 itaili VBL VCAS VDD VSS tap_dac
 xiirf drvp drvn iirp iirn TAUC0 TAUC1 TAUC2 VBN VCC VDD VSS iir_filter
 
-* wire loads until the block is drawn, 0.2 fF/um
-* DAC outputs to the tap pair and driver tails, 30 um
-xcwte itape VSS cparasitic c=6f
-xcwto itapo VSS cparasitic c=6f
-xcwti itaili VSS cparasitic c=6f
-* fbmux to iir_driver, 50 um
-xcwfp fbp VSS cparasitic c=10f
-xcwfn fbn VSS cparasitic c=10f
-* iir_driver to iir_filter, 20 um
-xcwdp drvp VSS cparasitic c=4f
-xcwdn drvn VSS cparasitic c=4f
-* iir_filter to the IIR pairs of both summers, 150 um
-xcwip iirp VSS cparasitic c=30f
-xcwin iirn VSS cparasitic c=30f
+* antenna diodes on the code lines, one under each tap_dac's code pins: the switch gates on a
+* code line are two 1 x 0.13 um fingers against the Metal4 and Metal5 of the code buses
+xadtc0 VSS DTC0 dantenna w=0.78u l=0.78u m=2
+xadtc1 VSS DTC1 dantenna w=0.78u l=0.78u m=2
+xadtc2 VSS DTC2 dantenna w=0.78u l=0.78u m=2
+xadtc3 VSS DTC3 dantenna w=0.78u l=0.78u m=2
+xadtc4 VSS DTC4 dantenna w=0.78u l=0.78u m=2
+xaiirc0 VSS IIRC0 dantenna w=0.78u l=0.78u
+xaiirc1 VSS IIRC1 dantenna w=0.78u l=0.78u
+xaiirc2 VSS IIRC2 dantenna w=0.78u l=0.78u
+xaiirc3 VSS IIRC3 dantenna w=0.78u l=0.78u
+xaiirc4 VSS IIRC4 dantenna w=0.78u l=0.78u
+
 .ends dfe

@@ -7,9 +7,10 @@ xrfp INP fp VSS rppd w=1u l=3.6u
 xrfn INN fn VSS rppd w=1u l=3.6u
 
 * fixed capacitor
-* 33 fF; with the parasitics, tau is 0.6 UI at TAUCODE 0
-xcfp fp VSS cap_cmim w=4.7u l=4.7u
-xcfn fn VSS cap_cmim w=4.7u l=4.7u
+* 18 fF; the drawn filter node adds about 15 fF of wiring and plate parasitics (doc/dfe.md),
+* which brings tau to 0.65 UI at TAUCODE 0
+xcfp fp VSS cap_cmim w=3.5u l=3.5u
+xcfn fn VSS cap_cmim w=3.5u l=3.5u
 
 * switched capacitors
 * binary, 49 fF a step (0.68 UI), switched at their bottom plates

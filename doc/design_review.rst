@@ -162,7 +162,7 @@ The landed lane was read again as a design review would read it: every netlist a
      - The dfe had no limits of its own, and its children's files held its wire loads.
      - medium
      - circuits/dfe.sp holds both summers, the three tap_dac, fbmux, iir_driver and iir_filter with the wire loads between them; lane.sp and the decks hold the loads from its pins to the latches. The locked limits of the drawn block are copied into signoff/dfe.limits.toml.
-     - The taps and dt_loop benches run on the dfe. The drawn block's configuration is not built yet.
+     - The taps and dt_loop benches run on the dfe, now on its extraction. signoff/dfe.toml checks the drawn block (DRC, LVS and the row ``dfe_dt_tap_full_scale`` on the extraction at every corner), and the layout fault iir_wire_via must fail its LVS.
    * - P3
      - Neither start route was shown at the slow corners under the solver that the budget counts on.
      - high
@@ -178,3 +178,78 @@ The landed lane was read again as a design review would read it: every netlist a
      - high
      - As R3, with the characterisation's PI instants of all 64 codes from one stepped transient. The characterisation's decks leave the thermal nodes out of their initial state, which kept their first points out of gmin stepping.
      - ``characterise_cpu_minutes`` (at most 4 in the plan) and ``cpu_minutes`` of the model and lane benches at every corner, and CI's printed minutes.
+
+Layout review
+-------------
+
+The drawn dfe block was read once as a layout review would read it: the seven layout scripts in full, and the extraction (build/extracted/dfe.spice) by script, summing its 1655 coupling capacitors by net, tracing wire lengths and crossings, counting via cuts, and running the kit's antenna deck and a hand estimate of the supply IR drop. Findings L1 to L12 came from that reading. Each row names its fix or the reason it stands, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Finding
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - L1
+     - The supply straps of the first assembly carried more than the kit's limits (section 2.15 of the process specification: 2 mA/um on Metal2 to Metal5 and 0.4 mA a via, 11 years at 105 C). The 2 um Metal5 straps, pinned at one end, carried 8.3 mA (4.1 mA/um), the 2 um channel straps 4.1 mA, and four cuts carried each junction.
+     - high
+     - Metal5 straps of 6 um for VSS and VCC with a pin at both ends (0.7 mA/um), channel straps of 4 um (VSS) and 3.2 um (VCC) on both sides (1.1 and 1.3 mA/um), and via arrays that fill every rail-to-strap and strap-to-strap crossing (18 or more cuts).
+     - ``layout/dfe.py`` (its comments give the figures); DRC of the dfe configuration. Not simulated, see L2.
+   * - L2
+     - The extraction holds capacitance only, so no bench sees the supply IR drop. The hand estimate on the first assembly gave 54 to 83 mV on VSS and VCC at the summers, and an hv tail unit loses about 8.5% of its current per 10 mV of source lift.
+     - high
+     - The wider network of L1, fed from both ends. The same kind of hand estimate for it (88 mohm/sq, 9 ohm a cut, half the block's current from each end) gives about 4 mV along the Metal5 strap to a channel and 5 to 10 mV up the channel strap to a summer, the same on both sides. The block is extracted with capacitance only (signoff's parasitics "c"), as for every drawn block here.
+     - Not covered by a bench: the hand estimate above. A resistance extraction of VSS and VCC is not built.
+   * - L3
+     - The DT and IIR code lines broke the kit's antenna rule Ant.b (200 times the gate area) at the Metal4 and Metal5 stages: DTC0 at 1372, DTC1 683, DTC2 340, IIRC0 293. Two 1 x 0.13 um switch gates hang on each line, against a 217 um Metal5 bus and Metal4 drops. signoff does not run antenna rules on a drawn block.
+     - high
+     - A kit dantenna under each tap_dac's code pins (15 in all), in circuits/dfe.sp and layout/dfe.py.
+     - ``make layout-antenna`` in CI, the kit's own antenna deck on the GDS: no violation. The same deck found 52 on the first assembly.
+   * - L4
+     - The IIR driver's tail left its cell through one Via2 cut, 0.62 mA at code 31 against 0.4 mA a cut.
+     - medium
+     - Two cuts.
+     - layout/iir_driver.py; DRC and LVS.
+   * - L5
+     - The DT loop is 5 ps slower on the extraction (56.3 ps at typical, 51.0 on the schematic). The summer output carries 11.4 fF of its own wiring: a 2 um Metal3 riser from the DT collectors to the loads and the two cascode buses 0.3 um apart for 9 um.
+     - medium
+     - Accepted: the row allows 90 ps, and the slowest corner was 77.9 ps on the schematic.
+     - Row ``dt_loop_delay`` on the extraction at every corner in CI.
+   * - L6
+     - A DTC4 edge coupled 12 fF into VBL where the two buses ran side by side, a 3.7 mV kick on all three DACs' bias.
+     - medium
+     - The bias lines run lowest, and the VDD strap separates them from the code lines.
+     - layout/dfe.py; the extraction.
+   * - L7
+     - At TAUCODE 0 the holds (16 kohm at typical, 25 kohm at slow_hot) tie about 18 fF of plate wiring to the filter node, so the shortest setting has a second, slower time constant.
+     - medium
+     - Accepted: the IIR tail at 2 to 4 UI follows the linear filter within 0.25 points at typical, and the time constant rows hold.
+     - Rows ``iir_tau_shortest`` and ``iir_tau_longest`` on the extraction, and the printed ``iir_tail2_pct`` against ``iir_tail2_lin_pct``.
+   * - L8
+     - The drawn filter node adds about 15 fF, which took TAUCODE 0 from 0.67 to 0.88 UI in a scratch run of the filter alone.
+     - medium
+     - The fixed cap is 3.5 um square (18 fF) instead of 4.7 um (33 fF), in the schematic and the layout (doc/notes/taps-iir-filter-drawn-node.md).
+     - Row ``iir_tau_shortest``: 0.627 UI at typical on the extraction.
+   * - L9
+     - dtbn carries 1.5 fF more than dtbp in both summers, because the rgn tap runs 18 um against 7 um and crosses under both output columns.
+     - low
+     - Accepted: 1.5% of the 100 fF speed-up capacitor on a pair that switches fully.
+     - The extraction.
+   * - L10
+     - iirn carries 34.7 fF and iirp 31.7 fF, because the IIRN channel wire runs beside the VCC strap.
+     - low
+     - Accepted: emitter followers drive both, and the summers' IIR pairs are degenerated.
+     - The extraction; the IIR tap rows.
+   * - L11
+     - The code lines run beside the DACs' cascode and cell nodes inside tap_dac (up to 10 fF).
+     - low
+     - Accepted: the codes change only during adaptation, and the DT tap's settling after a code step is the data path's own.
+     - The extraction.
+   * - L12
+     - Matching: the summer tail row is common-centroid with end dummies, the DAC units common-centroid in two rows with a dummy ring, pairs, loads and degeneration mirrored with end dummies, the filter halves exact mirrors. The differential nets extract within 0.3 fF (SEP 11.42 and SEN 11.64 fF, fbp 10.58 and fbn 10.88, fp 11.45 and fn 11.63) apart from L9 and L10.
+     - none
+     - Nothing to do.
+     - Rows ``dt_tap_monotonic_mismatch`` and ``iir_tap_monotonic_mismatch`` with ten mismatch samples on the extraction.

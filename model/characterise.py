@@ -21,8 +21,8 @@ import params  # noqa: E402
 import spice  # noqa: E402
 import transmitter  # noqa: E402
 from lane_deck import (BIAS_NETS, IREF, L1_SWING, LATCH_CLOCK_SWING, PERIOD, TX_DELAY, UI, bench_clock,  # noqa: E402
-                       clock_holds, clock_sources, code_sources, corner_from_environment, deck, held_pulse, part,
-                       pwl_source, reference_bias, run_deck, stepped_code_lines, supplies, write)
+                       clock_holds, clock_sources, code_sources, corner_from_environment, deck, held_pulse,
+                       netlist_kind, part, pwl_source, reference_bias, run_deck, stepped_code_lines, supplies, write)
 from measure import MeasureError, opcheck, timing  # noqa: E402
 from measure.rawfile import read_raw  # noqa: E402
 
@@ -545,12 +545,13 @@ def main():
         corner = corner_from_environment()
         corner.folder.mkdir(parents=True, exist_ok=True)
         records, figures = characterise(corner)
+        kind = netlist_kind(corner)
         path = params.write(corner.folder / PARAMS_NAME, records,
-                            f"`.venv/bin/python model/characterise.py` under signoff at {corner.name} (schematic)")
+                            f"`.venv/bin/python model/characterise.py` under signoff at {corner.name} ({kind})")
     except (MeasureError, params.ParamsError) as error:
         print(f"characterise: {error}".replace("=", " "), file=sys.stderr)
         return 1
-    print(f"characterise: corner {corner.name}, schematic; parameters in {path}")
+    print(f"characterise: corner {corner.name}, {kind}; parameters in {path}")
     for name, value in figures.items():
         name = "characterise_cpu_minutes" if name == "cpu_minutes" else name
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import subprocess
 import sys
@@ -16,6 +17,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "model"))
 
 import characterise  # noqa: E402
+from extracted_dfe import extracted_dfe  # noqa: E402
 
 
 def write_ascii_raw(path, vectors):
@@ -41,6 +43,14 @@ def corner(tmp_path):
     cells.write_text("\n".join(path.read_text() for path in sorted((ROOT / "circuits").glob("*.sp"))
                                if path.name not in ("lane.sp", "dfe.sp")))
     return lane_deck.Corner("typical", 1.2, 2.5, header, cells, tmp_path)
+
+
+@pytest.fixture
+def drawn_corner(corner):
+    """The same corner once the dfe is drawn: signoff's netlist holds the dfe as extracted."""
+    cells = corner.folder / "cells_drawn.sp"
+    cells.write_text(corner.netlist.read_text() + "\n" + extracted_dfe(["fbp", "fbn"]))
+    return dataclasses.replace(corner, netlist=cells)
 
 
 def pulse_vectors(pulse_height):
@@ -365,3 +375,56 @@ def test_stream_margins_refuse_a_stream_that_hardly_changes():
         lane.stream_margins("odd_edge", [1e-9, 2e-9], np.linspace(0.5e-9, 3e-9, 6))
     with pytest.raises(MeasureError, match="only 0"):
         lane.stream_margins("odd_edge", [], [1e-9])
+
+
+def test_the_dfe_is_included_only_where_the_netlist_lacks_it(corner, drawn_corner):
+    include = f'.include "{lane_deck.DFE}"'
+    assert include in lane_deck.deck(corner, "schematic", "")
+    assert include not in lane_deck.deck(drawn_corner, "drawn", "")
+    # the dfe listed and simulated from its schematic
+    listed = corner.folder / "cells_listed.sp"
+    listed.write_text(corner.netlist.read_text() + "\n" + lane_deck.DFE.read_text())
+    listed_corner = dataclasses.replace(corner, netlist=listed)
+    assert include not in lane_deck.deck(listed_corner, "listed", "")
+    assert lane_deck.netlist_kind(corner) == "schematic"
+    assert lane_deck.netlist_kind(listed_corner) == "schematic"
+    assert lane_deck.netlist_kind(drawn_corner) == "schematic with the dfe extracted from its layout"
+
+
+@pytest.mark.parametrize("models", [["npn13g2"], list(lane.LV_MODELS)])
+def test_lane_devices_of_the_extracted_dfe_are_its_flat_devices(corner, drawn_corner, models):
+    line = [lane.lane_line()]
+    schematic = lane_deck.lane_devices(corner, line, models)
+    drawn = lane_deck.lane_devices(drawn_corner, line, models)
+    assert len(drawn) == len(schematic)
+    inside = [device for device in drawn if device.path.startswith("xlane.xdfe.")]
+    assert inside and all(device.path.count(".") == 2 for device in inside)
+    assert any(device.path.startswith("xlane.xdfe.") and device.path.count(".") == 3 for device in schematic)
+    if models == ["npn13g2"]:
+        # the fbmux's load is a labelled net, the others are numbered
+        collectors = {device.terminals["c"] for device in inside}
+        assert "xlane.xdfe.fbp" in collectors and "xlane.xdfe.sep" not in collectors
+        assert "xlane.sep" in collectors
+
+
+def test_the_start_turns_self_heating_off_in_the_extracted_hbts():
+    cold = lane_deck.without_self_heating(extracted_dfe())
+    hbts = [line for line in cold.splitlines() if line.startswith("Xq")]
+    assert hbts and all(line.endswith(" selft=0") for line in hbts)
+
+
+def test_pulse_response_is_the_same_on_the_extracted_dfe(corner, drawn_corner, monkeypatch):
+    decks = []
+
+    def run(deck, raw=None):
+        decks.append(Path(deck).read_text())
+        return fake_run(pulse_vectors(0.3))(deck, raw)
+
+    monkeypatch.setattr(spice, "run", run)
+    schematic = characterise.pulse_response(corner, 16)
+    drawn = characterise.pulse_response(drawn_corner, 16)
+    assert drawn["main"] == pytest.approx(schematic["main"])
+    assert all(f'.include "{lane_deck.DFE}"' not in deck for deck in decks[len(decks) // 2:])
+    # the collectors that the operating-point check reads are the extracted nets
+    assert "v(xdfe.fbp)" in decks[-1] and "v(xdfe.xfbmux.ea)" not in decks[-1]
+    assert "v(xdfe.xfbmux.ea)" in decks[1]

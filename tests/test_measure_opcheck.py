@@ -152,3 +152,27 @@ def test_post_checks_every_plot_of_a_file(run_folder):
     done = run_post(run_folder)
     assert done.returncode == 0, done.stderr
     assert "2 operating points" in done.stdout
+
+
+# A cell as Magic extracts it: flat, numbered devices, coupling capacitors and a floating piece
+EXTRACTED = """* stage, extracted by Magic
+.subckt stage c b vcc vss
+Xq0 c b net_0_0 vss npn13g2 nx=1
+X1 net_0_0 vss vss rppd l=1u w=0.5u b=0
+Cw0 c b 4.1e-16
+Cw1 net_0_1 vss 1.2e-16
+Rfloat0 net_0_1 0 1e15
+.ends stage
+"""
+
+
+def test_post_reads_the_collectors_of_an_extracted_cell(tmp_path):
+    folder = post_folder(tmp_path, DECK, EXTRACTED)
+    write_op_raw(folder / "opcheck.raw", running_point(c1=2.3, c2=2.0))
+    done = run_post(folder)
+    assert done.returncode == 0, done.stderr
+    assert "2 collectors" in done.stdout
+    write_op_raw(folder / "opcheck.raw", running_point(c1=2.3, c2=2.7))
+    done = run_post(folder)
+    assert done.returncode == 1
+    assert "xamp.xq0" in done.stderr

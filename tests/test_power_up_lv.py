@@ -74,3 +74,23 @@ def test_a_missing_ramp_or_operating_point_fails(folder):
     (folder / "power_up_iref_off.raw").unlink()
     done = run(folder)
     assert done.returncode == 1 and "power_up_iref_off.raw" in done.stderr
+
+
+def test_the_lv_devices_of_an_extracted_cell_are_checked(tmp_path):
+    flat = """* inverter, extracted by Magic
+.subckt inverter out in vdd vss
+X0 out in vss vss sg13_lv_nmos ad=0.34p pd=2.68u as=0.34p ps=2.68u w=1u l=0.13u pre_layout=0
+X1 out in vdd vdd sg13_lv_pmos ad=0.68p pd=4.68u as=0.68p ps=4.68u w=2u l=0.13u pre_layout=0
+Cw0 out in 5.1e-16
+Cw1 net_0_0 vss 1.2e-17
+Rfloat0 net_0_0 0 1e15
+.ends inverter
+"""
+    folder = post_folder(tmp_path, DECK, flat)
+    ramp(folder / "power_up_vcc.raw", 1.2, np.zeros(5), np.array([1.2, 1.2, -0.15, 1.2, 1.2]))
+    ramp(folder / "power_up_vdd.raw", 1.2, np.zeros(5), np.full(5, 1.2))
+    operating_point(folder / "power_up_iref_off.raw", 1.2)
+    done = run(folder)
+    assert done.returncode == 0, done.stderr
+    assert "2 lv devices" in done.stdout and "xinv.x1" in done.stdout
+    assert "lv_max_v = 1.3500" in done.stdout

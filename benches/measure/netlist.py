@@ -16,6 +16,7 @@ KIT_CELLS = {
     "cparasitic": ("plus", "minus"),
     "diodevdd_2kv": ("vdd", "pad", "vss"),
     "diodevss_2kv": ("vdd", "pad", "vss"),
+    "dantenna": ("anode", "cathode"),
 }
 GROUND = ("0", "gnd")
 

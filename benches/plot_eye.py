@@ -42,6 +42,17 @@ def folded(raw, nets, direction):
     return offsets, traces
 
 
+def netlist_of(folder):
+    """What the lane run simulated, from its own report line (the schematic, or with the dfe extracted)."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: missing")
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("lane: corner ") and " ns simulated, " in line:
+            return line.split(" ns simulated, ", 1)[1].strip()
+    raise MeasureError(f"{log}: no line says what the lane simulated")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("folder", help="run folder of the lane bench, holding lane.raw")
@@ -62,7 +73,8 @@ def main():
             axis.set_xlabel("time from the sampling instant (ps)")
             axis.grid(alpha=0.3)
         axes[0].set_ylabel("latch D input (mV differential)")
-        figure.suptitle(f"Eye at the data latch inputs, schematic: {arguments.run}", fontsize=10)
+        netlist = netlist_of(arguments.folder)
+        figure.suptitle(f"Eye at the data latch inputs, {netlist}: {arguments.run}", fontsize=10)
         figure.tight_layout()
         Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
         figure.savefig(arguments.output)

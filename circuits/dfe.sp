@@ -16,17 +16,18 @@ xiird fbp fbn drvp drvn itaili VCC VSS iir_driver
 xiirdac IIRC0 IIRC1 IIRC2 IIRC3 IIRC4 itaili VBL VCAS VDD VSS tap_dac
 xiirf drvp drvn iirp iirn TAUC0 TAUC1 TAUC2 VBN VCC VDD VSS iir_filter
 
-* antenna diodes on the code lines, one under each tap_dac's code pins: the switch gates on a
-* code line are two 1 x 0.13 um fingers against the Metal4 and Metal5 of the code buses
-xadtc0 VSS DTC0 dantenna w=0.78u l=0.78u m=2
-xadtc1 VSS DTC1 dantenna w=0.78u l=0.78u m=2
-xadtc2 VSS DTC2 dantenna w=0.78u l=0.78u m=2
-xadtc3 VSS DTC3 dantenna w=0.78u l=0.78u m=2
-xadtc4 VSS DTC4 dantenna w=0.78u l=0.78u m=2
-xaiirc0 VSS IIRC0 dantenna w=0.78u l=0.78u
-xaiirc1 VSS IIRC1 dantenna w=0.78u l=0.78u
-xaiirc2 VSS IIRC2 dantenna w=0.78u l=0.78u
-xaiirc3 VSS IIRC3 dantenna w=0.78u l=0.78u
-xaiirc4 VSS IIRC4 dantenna w=0.78u l=0.78u
+* antenna ties on the code lines, one under each tap_dac's code pins: an off NMOS whose drain is
+* the protection diode, because the switch gates on a code line are two 1 x 0.13 um fingers against
+* the Metal4 and Metal5 of the code buses (the kit's dantenna stalled the lane's start runs)
+xadtc0 DTC0 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xadtc1 DTC1 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xadtc2 DTC2 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xadtc3 DTC3 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xadtc4 DTC4 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=2 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaiirc0 IIRC0 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaiirc1 IIRC1 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaiirc2 IIRC2 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaiirc3 IIRC3 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xaiirc4 IIRC4 VSS VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends dfe

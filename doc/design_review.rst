@@ -206,7 +206,7 @@ The drawn dfe block was read once as a layout review would read it: the seven la
    * - L3
      - The DT and IIR code lines broke the kit's antenna rule Ant.b (200 times the gate area) at the Metal4 and Metal5 stages: DTC0 at 1372, DTC1 683, DTC2 340, IIRC0 293. Two 1 x 0.13 um switch gates hang on each line, against a 217 um Metal5 bus and Metal4 drops. signoff does not run antenna rules on a drawn block.
      - high
-     - A kit dantenna under each tap_dac's code pins (15 in all), in circuits/dfe.sp and layout/dfe.py.
+     - An antenna tie under each tap_dac's code pins (15 in all, in circuits/dfe.sp and layout/dfe.py): an off sg13_lv NMOS whose drain on the code line is the protection diode, its gate and source on a substrate tie. The kit's dantenna came first and stalled the lane bench's start runs (doc/notes/layout-antenna-ties.md).
      - ``make layout-antenna`` in CI, the kit's own antenna deck on the GDS: no violation. The same deck found 52 on the first assembly.
    * - L4
      - The IIR driver's tail left its cell through one Via2 cut, 0.62 mA at code 31 against 0.4 mA a cut.

@@ -73,8 +73,8 @@ CUT = 190
 CUT_PITCH = 480
 CUT_MARGIN = 100
 
-# antenna diodes on the code lines, just under each tap_dac's code pins
-DIODE = 0.78
+# antenna ties on the code lines, just under each tap_dac's code pins
+TIE_BELOW = 3_000
 
 # inputs from the CTLE: Metal5 across both summers' lower half, clear of their capacitors
 INPUT_Y = {"INP": SUMMER_Y + 9_000, "INN": SUMMER_Y + 11_000}
@@ -96,9 +96,9 @@ def centre_of(port):
     return box.center().x, box.center().y
 
 
-def stack(cell, x, y, bottom, top):
-    """A 2 x 2 via stack with pads of the minimum area on the metals it passes through."""
-    cell.via(x, y, bottom, top, 2, 2)
+def stack(cell, x, y, bottom, top, columns=2):
+    """A via stack of two rows with pads of the minimum area on the metals it passes through."""
+    cell.via(x, y, bottom, top, columns, 2)
     metals = kit.METALS[kit.METALS.index(bottom):kit.METALS.index(top) + 1]
     for metal in metals[1:-1]:
         cell.rect(metal, x - 400, y - 400, x + 400, y + 400)
@@ -161,17 +161,25 @@ def drop_to_edge(cell, port, net):
     cell.label(net, "Metal4", kit.pya.Box(x - SIGNAL // 2, 0, x + SIGNAL // 2, SIGNAL))
 
 
-def antenna_diode(cell, lib, port):
-    """A dantenna under a code pin, on the code line's drop. The switch gates on a code line are
-    two 1 x 0.13 um fingers, and its Metal4 drop and Metal5 bus alone would be over 1000 times
-    their area (Ant.b allows 200 without a diode)."""
+def antenna_tie(cell, lib, port):
+    """An off NMOS under a code pin, its drain on the code line as the protection diode, its gate
+    and source on a substrate tie. The switch gates on a code line are two 1 x 0.13 um fingers,
+    and the line's Metal4 drops and Metal5 bus would be over 1000 times their area (Ant.b allows
+    200 without a diode). The kit's dantenna stalled the lane bench's start runs in ngspice, and a
+    drain is a diode that the kit's antenna deck counts as well."""
     x, y = centre_of(port)
-    size = kit.nm(DIODE)
-    diode_y = y - 2_400
-    cell.place(lib.device("dantenna", w=DIODE, l=DIODE), x - size // 2, diode_y - size // 2)
-    # Metal1 0.05 um beyond the PCell's own pad (M1.c1)
-    cell.rect("Metal1", x - 300, diode_y - 300, x + 300, diode_y + 300)
-    stack(cell, x, diode_y, "Metal1", "Metal4")
+    x0, y0 = x - 660, y - TIE_BELOW          # drain strip on the drop, active 1 um tall
+    cell.place(lib.device("nmos", w=1.0, l=0.13, ng=1), x0, y0)
+    stack(cell, x, y0 + 500, "Metal1", "Metal4", columns=1)
+
+    # gate pad under the channel, joined to the source and a substrate tie
+    cell.rect("GatPoly", x0 + 340, y0 - 700, x0 + 470, y0 - 180)
+    cell.rect("GatPoly", x0 + 255, y0 - 1000, x0 + 555, y0 - 700)
+    cell.rect("Cont", x0 + 325, y0 - 930, x0 + 485, y0 - 770)
+    cell.rect("Metal1", x0 + 70, y0 - 200, x0 + 230, y0)
+    cell.rect("Metal1", x0 + 70, y0 - 1000, x0 + 555, y0 - 200)
+    cell.place(lib.device("ptap1", w=0.78, l=0.78), x0, y0 - 2_200)
+    cell.rect("Metal1", x0 + 140, y0 - 1_560, x0 + 555, y0 - 1_000)
 
 
 def buses(cell, lib, blocks):
@@ -183,7 +191,7 @@ def buses(cell, lib, blocks):
     for dac in ("xdte", "xdto"):
         for bit in range(5):
             drop_to_bus(cell, blocks[dac][f"C{bit}"], f"DTC{bit}")
-            antenna_diode(cell, lib, blocks[dac][f"C{bit}"])
+            antenna_tie(cell, lib, blocks[dac][f"C{bit}"])
     for dac in ("xdte", "xdto", "xiirdac"):
         drop_to_bus(cell, blocks[dac]["VBL"], "VBL")
         drop_to_bus(cell, blocks[dac]["VCAS"], "VCAS")
@@ -192,7 +200,7 @@ def buses(cell, lib, blocks):
 
     for bit in range(5):
         drop_to_edge(cell, blocks["xiirdac"][f"C{bit}"], f"IIRC{bit}")
-        antenna_diode(cell, lib, blocks["xiirdac"][f"C{bit}"])
+        antenna_tie(cell, lib, blocks["xiirdac"][f"C{bit}"])
     for bit in range(3):
         drop_to_edge(cell, blocks["xiirf"][f"T{bit}"], f"TAUC{bit}")
 

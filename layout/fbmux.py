@@ -244,8 +244,4 @@ def draw(lib, labels=False):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: fbmux.py OUT.gds")
-    lib = kit.Layout()
-    draw(lib, labels=True)
-    lib.write(sys.argv[1])
+    kit.standalone(draw, "fbmux")

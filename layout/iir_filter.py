@@ -442,7 +442,4 @@ def draw(lib, labels=False):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/layout/iir_filter.gds"
-    lib = kit.Layout()
-    draw(lib, labels=True)
-    lib.write(out)
+    kit.standalone(draw, "iir_filter")

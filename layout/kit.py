@@ -205,3 +205,12 @@ class Cell:
     def port(self, name, metal, box):
         """A connection point of the block for the level above, not labelled."""
         self.ports[name] = (metal, box)
+
+
+def standalone(draw, name):
+    """Writes one sub-block alone with its ports labelled, to check it against its own schematic."""
+    if len(sys.argv) != 2 or not sys.argv[1].endswith(".gds"):
+        sys.exit(f"usage: layout/{name}.py OUT.gds")
+    lib = Layout()
+    draw(lib, labels=True)
+    lib.write(sys.argv[1])

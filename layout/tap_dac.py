@@ -459,6 +459,4 @@ def draw(lib, labels=False):
 
 
 if __name__ == "__main__":
-    lib = kit.Layout()
-    draw(lib, labels=True)
-    lib.write(sys.argv[1] if len(sys.argv) > 1 else "build/layout/tap_dac.gds")
+    kit.standalone(draw, "tap_dac")

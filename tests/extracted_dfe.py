@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from measure import netlist  # noqa: E402
+from opcheck import logical_lines  # noqa: E402
 
 CELLS = ("dfe", "summer", "tap_dac", "fbmux", "iir_driver", "iir_filter")
 WIRE_LOAD = "cparasitic"
@@ -22,7 +23,7 @@ def subcircuits(cells=CELLS):
     for cell in cells:
         text = (ROOT / "circuits" / f"{cell}.sp").read_text()
         ports = None
-        for line in joined_lines(text):
+        for line in logical_lines(text):
             tokens = line.split()
             keyword = tokens[0].lower()
             if keyword == ".subckt":
@@ -34,19 +35,6 @@ def subcircuits(cells=CELLS):
                 body.append((keyword, [node.lower() for node in tokens[1:last]], tokens[last].lower(),
                              tokens[last + 1:]))
     return found
-
-
-def joined_lines(text):
-    lines = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and lines:
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
 
 
 # Magic's netlist is flat and keeps the schematic's ports. An inner net takes the name of its label

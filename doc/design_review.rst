@@ -196,7 +196,7 @@ The drawn dfe block was read once as a layout review would read it: the seven la
    * - L1
      - The supply straps of the first assembly carried more than the kit's limits (section 2.15 of the process specification: 2 mA/um on Metal2 to Metal5 and 0.4 mA a via, 11 years at 105 C). The 2 um Metal5 straps, pinned at one end, carried 8.3 mA (4.1 mA/um), the 2 um channel straps 4.1 mA, and four cuts carried each junction.
      - high
-     - Metal5 straps of 6 um for VSS and VCC with a pin at both ends (0.7 mA/um), channel straps of 4 um (VSS) and 3.2 um (VCC) on both sides (1.1 and 1.3 mA/um), and via arrays that fill every rail-to-strap and strap-to-strap crossing (18 or more cuts).
+     - Metal5 straps of 6 um for VSS and VCC with a pin at both ends (0.7 mA/um), channel straps of 4 um (VSS) and 3.2 um (VCC) on both sides (1.1 and 1.3 mA/um), and via arrays that fill every rail-to-strap and strap-to-strap crossing (24 or more cuts on VSS and VCC, 12 on VDD).
      - ``layout/dfe.py`` (its comments give the figures); DRC of the dfe configuration. Not simulated, see L2.
    * - L2
      - The extraction holds capacitance only, so no bench sees the supply IR drop. The hand estimate on the first assembly gave 54 to 83 mV on VSS and VCC at the summers, and an hv tail unit loses about 8.5% of its current per 10 mV of source lift.
@@ -216,7 +216,7 @@ The drawn dfe block was read once as a layout review would read it: the seven la
    * - L5
      - The DT loop is 5 ps slower on the extraction (56.3 ps at typical, 51.0 on the schematic). The summer output carries 11.4 fF of its own wiring: a 2 um Metal3 riser from the DT collectors to the loads and the two cascode buses 0.3 um apart for 9 um.
      - medium
-     - Accepted: the row allows 90 ps, and the slowest corner was 77.9 ps on the schematic.
+     - Accepted: the row allows 90 ps. The extraction gives 56.4, 87.5, 61.3 and 41.8 ps at typical, slow_hot, slow_cold and fast_cold (CI run of commit 70bdb48), against 51.0, 77.9, 55.9 and 37.9 on the schematic, so slow_hot keeps 2.5 ps. Narrowing the riser and spacing the cascode buses would win about 1 ps; not done.
      - Row ``dt_loop_delay`` on the extraction at every corner in CI.
    * - L6
      - A DTC4 edge coupled 12 fF into VBL where the two buses ran side by side, a 3.7 mV kick on all three DACs' bias.
@@ -239,9 +239,9 @@ The drawn dfe block was read once as a layout review would read it: the seven la
      - Accepted: 1.5% of the 100 fF speed-up capacitor on a pair that switches fully.
      - The extraction.
    * - L10
-     - iirn carries 34.7 fF and iirp 31.7 fF, because the IIRN channel wire runs beside the VCC strap.
+     - iirn carried 34.7 fF and iirp 31.7 fF in the first assembly, because the IIRN channel wire ran beside the VCC strap.
      - low
-     - Accepted: emitter followers drive both, and the summers' IIR pairs are degenerated.
+     - With the wider straps of L1 both wires run between straps: 38.7 and 38.2 fF. Emitter followers drive both, and the summers' IIR pairs are degenerated.
      - The extraction; the IIR tap rows.
    * - L11
      - The code lines run beside the DACs' cascode and cell nodes inside tap_dac (up to 10 fF).

@@ -1,6 +1,9 @@
 """IHP SG13G2 access for the dfe layout: the kit's PCells and npn13G2 cell, vias, wires and labels."""
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 PDK_ROOT = os.environ.get("PDK_ROOT")
@@ -13,6 +16,13 @@ if not KLAYOUT_TECH.is_dir() or not PRIMITIVES.is_file():
 
 # The PCell library reads KLAYOUT_PATH and its own python folders when it is imported
 os.environ.setdefault("KLAYOUT_PATH", str(KLAYOUT_TECH))
+
+# It also writes each preprocessed module to the temporary folder under a fixed name, loads it and
+# deletes it, so two layout runs at once (signoff builds faults side by side) break each other.
+# Each run gets a temporary folder of its own.
+PRIVATE_TEMP = tempfile.mkdtemp(prefix="vistap-layout-")
+tempfile.tempdir = PRIVATE_TEMP
+atexit.register(shutil.rmtree, PRIVATE_TEMP, ignore_errors=True)
 sys.path.insert(0, str(KLAYOUT_TECH / "python"))
 sys.path.insert(0, str(KLAYOUT_TECH / "python" / "pycell4klayout-api" / "source" / "python"))
 import pya  # noqa: E402

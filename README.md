@@ -12,16 +12,21 @@ the codes that its logic found on the real-number model, and carries PRBS7 witho
 of them. The logic (SystemVerilog in `rtl/`), its C bring-up code (`sw/`) and the model
 (`model/`) train the lane from reset: the logic calibrates the termination, locks the CDR and
 adapts the DT and IIR taps on the model, whose parameters come from block simulations at the same
-corner. Termination calibration on transistors, the logic's OpenROAD flow and the layout come
-later; `signoff/pending` lists everything that is not built or not met yet.
+corner. The dfe block (both summers, their taps and the feedback multiplexer) is drawn in
+`layout/`, and every bench that holds it simulates its extraction. Termination calibration on
+transistors and the logic's OpenROAD flow come later; `signoff/pending` lists everything that is
+not built or not met yet.
 
-    make lane        # set up, build the logic bench, then characterise, train and run the transistor lane at typical (about 14 CPU minutes)
+    make lane        # set up, build the logic bench, draw the dfe, then characterise, train and run the transistor lane at typical (about 23 CPU minutes)
     make test        # the tests of our own code, the RTL's lint and synthesis check, and the generated-file check
 
-Both need the machine's tools: ngspice 45, Verilator, Icarus Verilog, Yosys, gcc, the IHP
-SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. `signoff run signoff/vistap.toml` runs the benches that the rows
-use at every corner and judges each row of the specification; its last line is the verdict, and only `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+Both need the machine's tools: ngspice 45, Verilator, Icarus Verilog, Yosys, gcc, KLayout (its
+Python module comes from PyPI, its antenna deck runs on the KLayout installed here), the IHP
+SG13G2 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command, which runs Magic and
+netgen for the extraction. `signoff run signoff/vistap.toml` runs the benches that the rows use
+at every corner and judges each row of the specification, and `signoff run signoff/dfe.toml`
+checks the drawn block; the last line of each is the verdict, and only `SIGNOFF PASS` is signed
+off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 `bash .ci/run` is what CI runs on a clean clone.
 
 ## Block diagram
@@ -59,48 +64,55 @@ gives the supplies, bias lines, signal levels and timing plan.
 
 ## Results
 
-No layout exists yet. The lane's figures come from the schematic, and the training figures from
-the real-number model with parameters characterised from the schematic at the same corner. All
-were printed by the CI run of 2026-12-20 (`bash .ci/run` on a clean clone of commit ae7c05c with
-an empty HOME, 23.6 minutes and 130.5 CPU minutes), whose `signoff run signoff/vistap.toml` ended
-SIGNOFF OPEN (everything that failed is listed in `signoff/pending`), in the bench named in each
-table. 26 of the specification's 38 binding rows are met, every one of the project's own rows,
-and all three faults are caught.
+The lane's figures come from the transistor lane with the dfe block extracted from its layout and
+every other block from its schematic, and the training figures from the real-number model with
+parameters characterised on the same netlists at the same corner. All were printed by the CI run
+of 2026-12-21 (`bash .ci/run` on a clean clone of commit 70bdb48 with an empty HOME, 35.2 minutes;
+it stopped at the failure below before printing its CPU minutes), in the bench named in each
+table. Its `signoff run signoff/dfe.toml`
+ended SIGNOFF PASS. Its `signoff run signoff/vistap.toml` met every row that it met before (36 of
+48 items, with everything that failed listed in `signoff/pending`) but ended SIGNOFF FAIL: the
+build of the fault dt_tap_polarity broke, because two layout runs at once collided in the kit's
+PCell library (doc/notes/layout-parallel-builds.md), and a fault whose build fails is not caught.
+The next commit mends that. 26 of the specification's 38 binding rows are met, every one of the
+project's own rows, and the drawn block's own row.
 
 The lane, pads to the 64 outputs, at each corner with the codes that the logic found on the model
-(lane bench, schematic; the model's figures in it are the model's):
+(lane bench, schematic with the dfe extracted from its layout; the model's figures in it are the
+model's):
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors at 10 Gb/s, in bits compared | 0, 288 | 0, 288 | 0, 288 | 0, 288 | 0 in at least 254 |
-| eye height at the data latch inputs | 169.0 mVppd | 156.4 | 181.0 | 180.9 | at least 50 |
-| model eye height, same bits and codes | 170.9 mVppd | 158.6 | 181.5 | 176.6 |  |
-| model eye against the lane's | 1.16 % | 1.40 | 0.30 | 2.35 | at most 20 |
-| edge decisions unlike the model's: at crossings, between equal bits, of compared | 77, 0, 315 | 77, 0, 315 | 77, 0, 315 | 67, 0, 315 |  |
-| energy, every supply and clock buffer | 12.99 pJ/bit | 11.78 | 11.52 | 14.49 | at most 14 at typical |
-| vcc and vdd current | 50.9, 2.1 mA | 48.7, 1.7 | 47.7, 1.5 | 53.8, 2.9 |  |
-| edge samples against their equal neighbours, wrong of checked | 0, 161 | 0, 160 | 0, 161 | 0, 161 |  |
-| pulse at the latch D input: main, first post-cursor | 192.8, 35.5 mV | 184.9, 32.1 | 209.0, 35.5 | 202.6, 42.0 |  |
-| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 4, 15, 4, 56 | 25, 4, 11, 7, 53 | 24, 5, 12, 7, 55 | 9, 4, 19, 6, 59 |  |
-| k of the data-tap correction, in 1/32 | 6 | 10 | 11 | 4 |  |
-| first CML demultiplexer stage, worst setup and hold | 62.3, 34.7 ps | 74.6, 19.8 | 69.4, 26.6 | 50.9, 47.1 | 20 ps in the plan |
-| second stage, worst setup and hold | 219.3, 179.3 ps | 226.1, 171.7 | 219.7, 177.9 | 214.3, 184.8 | 20 ps in the plan |
-| 20-80% edges of CKD, CKE, CK2, CK4 | 19.4, 19.3, 19.8, 18.9 ps | 24.0, 24.0, 24.6, 24.4 | 20.4, 20.5, 19.2, 19.6 | 16.0, 16.2, 16.3, 15.4 | 25 ps in the plan |
-| 64 outputs change after CK312 falls | 234, 324 ps | 318, 391 | 317, 379 | 159, 343 |  |
-| highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.224 | 1.311 | at most 1.32 |
-| CPU time: characterisation, whole lane bench | 3.5, 13.6 min | 3.7, 15.8 | 3.9, 15.9 | 3.9, 16.1 | 4 and 15 in the plan |
+| eye height at the data latch inputs | 164.0 mVppd | 156.2 | 177.3 | 164.4 | at least 50 |
+| model eye height, same bits and codes | 166.4 mVppd | 155.5 | 176.1 | 178.8 |  |
+| model eye against the lane's | 1.45 % | 0.50 | 0.67 | 8.74 | at most 20 |
+| edge decisions unlike the model's: at crossings, between equal bits, of compared | 77, 0, 315 | 74, 0, 315 | 77, 0, 315 | 76, 0, 315 |  |
+| energy, every supply and clock buffer | 12.92 pJ/bit | 11.70 | 11.42 | 14.39 | at most 14 at typical |
+| vcc and vdd current | 50.6, 2.1 mA | 48.4, 1.7 | 47.3, 1.5 | 53.4, 2.9 |  |
+| edge samples against their equal neighbours, wrong of checked | 0, 161 | 0, 161 | 0, 161 | 0, 161 |  |
+| pulse at the latch D input: main, first post-cursor | 188.0, 36.7 mV | 179.3, 34.3 | 202.8, 37.8 | 198.4, 43.7 |  |
+| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 5, 19, 7, 59 | 25, 5, 11, 7, 57 | 24, 6, 13, 6, 58 | 9, 6, 24, 7, 62 |  |
+| k of the data-tap correction, in 1/32 | 7 | 11 | 12 | 5 |  |
+| first CML demultiplexer stage, worst setup and hold | 61.4, 34.7 ps | 73.9, 19.8 | 68.4, 26.7 | 50.0, 47.0 | 20 ps in the plan |
+| second stage, worst setup and hold | 219.3, 179.2 ps | 226.0, 171.7 | 219.7, 178.0 | 214.5, 184.6 | 20 ps in the plan |
+| 20-80% edges of CKD, CKE, CK2, CK4 | 19.5, 19.3, 19.8, 18.7 ps | 24.1, 24.0, 24.5, 24.7 | 20.6, 20.7, 19.6, 19.5 | 15.8, 15.6, 15.5, 15.2 | 25 ps in the plan |
+| 64 outputs change after CK312 falls | 234, 325 ps | 316, 389 | 316, 379 | 159, 343 |  |
+| highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.225 | 1.311 | at most 1.32 |
+| CPU time: characterisation, whole lane bench | 11.4, 23.1 min | 12.8, 27.1 | 12.4, 26.6 | 11.9, 26.7 | 4 and 15 in the plan |
 
-Training on the model at each corner (model bench; figures of the model, from reset):
+Training on the model at each corner (model bench; figures of the model, from reset, with its
+parameters characterised on the extracted dfe):
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| settling from reset | 4.78 us | 5.09 | 5.50 | 5.19 | at most 10 |
-| CDR lock from reset | 1.09 us | 1.09 | 1.09 | 0.89 | 3 in the plan |
+| settling from reset | 6.22 us | 4.89 | 4.78 | 6.42 | at most 10 |
+| CDR lock from reset | 0.89 us | 1.09 | 1.09 | 0.89 | 3 in the plan |
 | adapted code moves on a 1010 clock pattern | 0 | 0 | 0 | 0 | 0 |
-| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.5 UIpp | 0.5 | 0.5 | 0.5 | at least 0.4 (stretch) |
-| adaptation penalty | 2.3 % | 6.3 | 5.3 | 2.8 | 10 in the plan |
-| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 4, 1, 15, 4, 56 | 25, 4, 1, 11, 7, 53 | 24, 5, 1, 12, 7, 55 | 9, 4, 2, 19, 6, 59 |  |
-| CPU time of the model bench | 3.8 min | 3.8 | 4.2 | 4.1 | 5 in the plan |
+| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.6 UIpp | 0.5 | 0.6 | 0.6 | at least 0.4 (stretch) |
+| adaptation penalty | 2.8 % | 4.7 | 4.9 | 0.0 | 10 in the plan |
+| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 5, 1, 19, 7, 59 | 25, 5, 1, 11, 7, 57 | 24, 6, 1, 13, 6, 58 | 9, 6, 2, 24, 7, 62 |  |
+| CPU time of the model bench | 11.6 min | 13.2 | 12.3 | 12.6 | 5 in the plan |
 
 The jitter tolerance is an estimate at a BER of 1e-12 from the worst sampling margin over ten
 10 MHz periods, with 1 ps of random jitter and 1 mV of latch noise, both assumed, as Gaussian
@@ -109,40 +121,67 @@ reset bench 0 unknown bits of 231 checked.
 
 Edge decisions of the lane and the model disagree only at crossings, where a locked edge sample
 sits within a few millivolts of zero and a difference well under a millivolt decides it; between
-two equal bits they agree everywhere. The energy row holds at typical only, and fast_cold's 14.49
-pJ/bit is printed for information.
+two equal bits they agree everywhere. The energy row holds at typical only, and fast_cold's 14.39
+pJ/bit is printed for information. At fast_cold the adaptation ended on the best DT code of the
+sweep, so the penalty is 0.0%, and the model's eye there is 8.7% above the lane's, against 2.4%
+on the schematic.
 
-The block benches at the same corners (schematic, same CI run, worst over the four unless a
-corner is named):
+The block benches at the same corners (same CI run; taps, dt_loop and power_up on the extracted
+dfe, the others on schematics; worst over the four unless a corner is named):
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| DT tap at code 31, zero, smallest step | 157.4 to 164.3, at most 0.88, at least 4.63 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
-| IIR tap at code 31, zero, smallest step | 156.2 to 167.4, at most 0.94, at least 4.73 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
-| smallest steps over ten mismatch samples at typical, DT and IIR | 4.66, 4.25 mVppd | at least 0.5 | taps |
-| IIR time constant, shortest and longest code | 0.55 to 0.77 UI, 4.41 to 6.55 UI | at most 1.0, at least 4.0 | taps |
-| DT loop delay with 5 mV at the sample | 51.0, 77.9, 55.9, 37.9 ps (typical, slow_hot, slow_cold, fast_cold) | at most 90 | dt_loop |
+| DT tap at code 31, zero, smallest step | 155.5 to 162.8, at most 0.88, at least 4.58 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
+| IIR tap at code 31, zero, smallest step | 154.5 to 165.6, at most 0.94, at least 4.67 mVppd | 150 to 200, at most 2.4, at least 0.5 | taps |
+| smallest steps over ten mismatch samples at typical, DT and IIR | 4.50, 4.39 mVppd | at least 0.5 | taps |
+| IIR time constant, shortest and longest code | 0.52 to 0.74 UI, 4.38 to 6.48 UI | at most 1.0, at least 4.0 | taps |
+| DT loop delay with 5 mV at the sample | 56.4, 87.5, 61.3, 41.8 ps (typical, slow_hot, slow_cold, fast_cold) | at most 90 | dt_loop |
 | latch offset, 3 sigma over 16 mismatch samples at typical | 6.53 mV | at most 10 | latch |
 | interpolator steps, smallest and largest | 1.86 ps and 5.00 ps (fast_cold) | 1.5 to 5 | pi |
 | largest edge move across a quadrant | 5.75 ps (fast_cold) | at most 6.25 | pi |
 | interpolator INL | 1.84 to 2.27 ps, 4.38 ps at fast_cold | | pi |
 | latch clock edges, data and edge clocks | 21.5, 21.3 ps (slow_hot) | at most 25 | pi |
-| highest lv voltage during power-up, and with IREF absent | 1.261 V, 1.260 V (fast_cold) | at most 1.32 | power_up |
+| highest lv voltage during power-up, and with IREF absent | 1.274 V, 1.260 V (fast_cold) | at most 1.32 | power_up |
 | channel loss at 5 GHz | 16.46 dB | 16 to 17 | channel |
 | channel pulse against the inverse FFT of S21 | 0.0072 % | at most 5 | channel |
 
-The lane bench took 13.6, 15.8, 15.9 and 16.1 CPU minutes at the four corners against the plan's
-15, with the characterisation (3.5 to 3.9 minutes) and the training included, so its CPU time
-stands in `signoff/pending`. The largest interpolator step at fast_cold sits on its limit
-(5.00 ps, met). The slow_hot hold margin of the first demultiplexer stage is 0.2 ps under the
-plan's 20 ps, and the miss stands in `signoff/pending`. The zero-code tap rows print a few tenths
-of a millivolt, which the taps bench declares as printed so that signoff does not take them for a
+The drawn dfe moved the DT loop by 5 to 10 ps (51.0, 77.9, 55.9 and 37.9 ps on the schematic),
+and slow_hot keeps 2.5 ps of its 90 (doc/design_review.rst, L5). Simulating the extraction (506
+MOS where the schematic has 75 instances, and 1655 coupling capacitors) took the characterisation
+from 3.5 to 3.9 CPU minutes to 11.4 to 12.8, and the lane bench from 13.6 to 16.1 to 23.1 to
+27.1, against the plan's 4 and 15; both stand in `signoff/pending`, and doc/notes/lane-cpu-time.md
+has the measurements. The largest interpolator step at fast_cold sits on its limit (5.00 ps,
+met). The slow_hot hold margin of the first demultiplexer stage is 0.2 ps under the plan's 20 ps,
+and the miss stands in `signoff/pending`. The zero-code tap rows print a few tenths of a
+millivolt, which the taps bench declares as printed so that signoff does not take them for a
 wrong unit.
 
 The eye at the typical corner is in `doc/plots/eye_typical.png` (drawn by benches/plot_eye.py, as
-`make eye-plot` does, from the typical lane run of the same CI run), the channel's loss and pulse in `doc/plots/channel_loss.png`, the training trace in
-`doc/plots/training_typical.png` and the model's bathtub in `doc/plots/bathtub_typical.png` (each
-names the command that made it, from the committed typical parameters).
+`make eye-plot` does, from the typical lane run of the same CI run), the channel's loss and pulse
+in `doc/plots/channel_loss.png`, and the dfe's layout in `doc/plots/dfe_layout.png`. The training
+trace in `doc/plots/training_typical.png` and the model's bathtub in
+`doc/plots/bathtub_typical.png` come from the committed typical parameters
+(`tests/cases/model/typical.params`), which were characterised on the schematic before the dfe was
+drawn; each plot names the command that made it.
+
+## The drawn dfe block
+
+![dfe layout](doc/plots/dfe_layout.png)
+
+The dfe block (both summers, their DT tap_dac, fbmux, the IIR driver with its tap_dac and the IIR
+filter) is the one drawn block; doc/dfe.md describes its floorplan, matching and wire loads.
+`make layout` writes `build/layout/dfe.gds` from `layout/dfe.py`, which places and wires the
+kit's PCells and the kit's npn13G2 cell by hand. `signoff run signoff/dfe.toml` runs the kit's
+DRC deck on it, Magic's extraction and netgen's match against `circuits/dfe.sp`, and the dfe bench
+on the extraction at every corner. signoff leaves antennas out, so `make layout-antenna` runs the
+kit's antenna deck in CI, and `make layout-plot` draws the plot above. In `signoff/vistap.toml`
+the dfe has its layout key, so the taps, dt_loop and power_up decks and the characterisation,
+model and lane benches simulate its extraction, with every other block from its schematic.
+
+In the CI run of commit 70bdb48 the block (218 x 169 um) passed DRC, matched LVS and printed the
+DT tap at code 31 at 160.8, 162.8, 155.5 and 157.0 mVppd at typical, slow_hot, slow_cold and
+fast_cold (`dfe_dt_tap_full_scale`, 150 to 200), and the layout fault failed LVS:
+`signoff run signoff/dfe.toml` ended SIGNOFF PASS.
 
 ## Lane bench
 
@@ -240,8 +279,9 @@ from the deck's reference bias block or an HBT collector outside its rails.
 | Bench | Circuit | Prints, and the rows it holds |
 |---|---|---|
 | frontend | pads, termination, bias, CTLE | bias lines, termination before calibration, return loss, CTLE gain and peaking, the same with IREF absent |
-| taps | the dfe block with the latches as loads | DT and IIR full scale, zero and smallest step (with mismatch), IIR time constants and tail (specification rows) |
-| dt_loop | the dfe with latches D, R and E of both parities and the clock drivers, 5 mV at the sample | DT loop delay (`dt_loop_delay`, at most 90 ps) and residual |
+| taps | the extracted dfe block with the latches as loads | DT and IIR full scale, zero and smallest step (with mismatch), IIR time constants and tail (specification rows) |
+| dfe | the extracted dfe block alone with its bias and the latches as loads, DT code 31 (configuration `signoff/dfe.toml`) | DT full scale of each summer (`dfe_dt_tap_full_scale`) |
+| dt_loop | the extracted dfe with latches D, R and E of both parities and the clock drivers, 5 mV at the sample | DT loop delay (`dt_loop_delay`, at most 90 ps) and residual |
 | latch | one latch with its loads, mismatch samples | offset (`latch_offset`), hysteresis, clock to Q |
 | pi | clkin, both interpolators and clock drivers with every latch load, one transient over all 64 codes | monotonicity, smallest and largest step, edge move across a quadrant, latch clock edges (own rows) |
 | power_up | every block with lv devices beside vcc nets | highest lv voltage with vcc ramped in 10 us with vdd on and the reverse, and with IREF absent (`power_up_lv_max`, `lv_max_iref_off`) |
@@ -252,11 +292,15 @@ from the deck's reference bias block or an HBT collector outside its rails.
 A `[[fault]]` entry is a patch that `signoff` applies to a copy of the project, and the row it
 names must then fail.
 
-| Fault | Slip | Row that must fail |
+| Fault | Slip | Check that must fail |
 |---|---|---|
-| iir_switch_lv | the IIR filter's plate switches drawn as sg13_lv NMOS, whose gates then swing to vcc | `power_up_lv_max` |
-| dt_tap_polarity | a DT tap pair of the summer wired with its collectors swapped; the characterisation carries it into the model, where adaptation runs DT to its end and cannot settle | `adaptation_settled` |
+| iir_switch_lv | the IIR filter's plate switches drawn as sg13_lv NMOS, in the schematic and the layout, whose gates then swing to vcc | `power_up_lv_max` |
+| dt_tap_polarity | the DT feedback of both summers wired with its polarity reversed, in the dfe schematic and its layout; the characterisation carries it into the model, where adaptation runs DT to its end and cannot settle | `adaptation_settled` |
 | adapter_sign | the adapter's sign reversed, so every rule steps away from its balance | `logic_bench_failures` |
+| iir_wire_via (signoff/dfe.toml) | the via stacks where the IIR wires come down onto the summers' IIR entries left out of the layout | LVS of the dfe |
+
+The two circuit faults inside the dfe patch its layout script too, because every bench simulates
+the extraction (doc/notes/layout-faults-through-the-layout.md).
 
 ## Crossed corners
 
@@ -271,14 +315,15 @@ stands in `signoff/pending`.
 | Folder | Holds |
 |---|---|
 | circuits/ | the blocks, one subcircuit a file, and the lane top |
+| layout/ | the dfe layout: `dfe.py` places and wires the sub-blocks drawn by `summer.py`, `tap_dac.py`, `fbmux.py`, `iir_driver.py` and `iir_filter.py` on the kit's PCells (`kit.py`), the layout plot and the wire-load table |
 | channel/ | the channel generator (`make_channel.py`, which writes `channel.sp`) and the bench transmitter |
 | benches/ | ngspice decks of the block benches, the command benches (`channel`, `lane`, `model`, `logic`, `reset`), the logic bench's top and C++ main, and `measure/`, the measurement code |
 | model/ | the real-number model, the characterisation, the link budget and the model's plots |
 | rtl/ | the logic, one module a file |
 | sw/ | the C bring-up code and its header |
-| signoff/ | `vistap.toml`, the locked limits and `pending` |
+| signoff/ | `vistap.toml`, `dfe.toml`, the locked limits and `pending` |
 | tests/ | tests of our own code and the benches' failure paths; `tests/cases/` holds inputs written here (among them the typical model parameters, written by the model bench) and `tests/faults/` the planted faults |
-| doc/ | `design_review.rst`, the channel's and the logic's descriptions, the register map, `notes/` (one note for each design failure met, with cause and fix), `plots/` |
+| doc/ | `design_review.rst`, the channel's, the dfe's and the logic's descriptions, the register map, `notes/` (one note for each design failure met, with cause and fix), `plots/` |
 
 `make plots` remakes the channel plot; `benches/plot_eye.py RUN_FOLDER` draws the eye plot from a
 lane run's folder.

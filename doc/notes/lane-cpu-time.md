@@ -75,3 +75,24 @@ CPU minutes against its 4, training on the model a few seconds, and the whole be
 four runs and the circuit fault's four beside it on the eight cores. The lane deck's first point
 at slow_hot also falls back to gmin stepping; leaving its thermal nodes out of its `.ic` as well
 has not been tried.
+
+## With the dfe extracted
+
+Once the dfe is drawn, every deck that holds it simulates Magic's extraction: 506 MOS where the
+schematic has 75 instances (Magic gives each finger of a multi-finger device, and every dummy, a
+device of its own), 29 HBTs, 88 resistor pieces and 1655 coupling capacitors. At typical, with no
+other load on the machine, the characterisation's decks took (analysis seconds, schematic against
+extraction): taps start 38 against 183, taps 31 against 155, pulse start 14 against 63, pulse 37
+against 109, and the lane deck 553 against 688. The characterisation went from 3.5 to 9.3 CPU
+minutes and the lane bench from 13.6 to 22.0. The dfe deck alone took 0.8 s on the schematic and
+9.2 s on the extraction, most of it in dynamic gmin stepping for the operating point: taking the
+coupling capacitors out changed nothing in time, and dropping the dummies and merging the parallel
+fingers saved 14%.
+
+In the CI run of commit 70bdb48 (eight lane and model runs sharing the eight cores) the
+characterisation took 11.4, 12.8, 12.4 and 11.9 CPU minutes at typical, slow_hot, slow_cold and
+fast_cold, the model bench 11.6 to 13.2 and the lane bench 23.1, 27.1, 26.6 and 26.7, against the
+plan's 4, 5 and 15. The benches simulate the netlist that signoff extracts, so the only savings
+left are in the decks: fewer copies of the dfe in the characterisation's taps deck, or shorter
+runs.
+

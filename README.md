@@ -74,8 +74,11 @@ ended SIGNOFF PASS. Its `signoff run signoff/vistap.toml` met every row that it 
 48 items, with everything that failed listed in `signoff/pending`) but ended SIGNOFF FAIL: the
 build of the fault dt_tap_polarity broke, because two layout runs at once collided in the kit's
 PCell library (doc/notes/layout-parallel-builds.md), and a fault whose build fails is not caught.
-The next commit mends that. 26 of the specification's 38 binding rows are met, every one of the
-project's own rows, and the drawn block's own row.
+The CI run of commit 27e4328, which mends it, printed the same figures apart from the CPU times
+(lane bench 24.0, 27.7, 27.0 and 27.7 minutes) and ended SIGNOFF OPEN with all four faults caught,
+in 54.8 minutes and 286.5 CPU minutes, against the 30 minutes that CI aims at, because every
+bench that holds the dfe now simulates its extraction. 26 of the specification's 38 binding rows
+are met, every one of the project's own rows, and the drawn block's own row.
 
 The lane, pads to the 64 outputs, at each corner with the codes that the logic found on the model
 (lane bench, schematic with the dfe extracted from its layout; the model's figures in it are the

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench_runs  # noqa: E402
 import characterise  # noqa: E402
+import join  # noqa: E402
 import params  # noqa: E402
 import transmitter  # noqa: E402
 from lane_deck import (BIT_RATE, IREF, LANE_SUPPLIES, PERIOD, TX_DELAY, UI, clock_holds, clock_sources,  # noqa: E402
@@ -37,6 +38,11 @@ LANE_STEP = 5e-12           # also the largest step: above 5 ps the transient st
 SETTLE = 6e-9               # words and eyes are read after this: bias, clock coupling, demultiplexer start-up
 MAX_LATENCY = 126           # below the PRBS7 period, so one alignment fits
 MIN_CAPTURES = 40           # captures of a stream that its margins need
+# An edge latch decides the sign of its input wherever that input stands this far from zero at
+# its clock edge, so such samples place the edge outputs; a group needs this many of them.
+EDGE_CLEAR = 0.03
+MIN_CLEAR_EDGES = 20
+EDGE_SHIFTS = range(-4, 5)
 
 
 # The whole lane
@@ -125,6 +131,18 @@ def output_words(raw, vdd):
     return rising, falling, words, changes
 
 
+def output_latency(rising, starts, decided):
+    """Mean time from the latch decision of each capture's last data bit to the CK312 edge that takes it.
+
+    starts[c] is the first bit of the capture at rising[c], and decided[t] the latch's sampling
+    instant of bit t.
+    """
+    latencies = [edge - decided[first + 31] for edge, first in zip(rising, starts) if first + 31 in decided]
+    if not latencies:
+        raise MeasureError("no capture's last bit has a latch sampling instant")
+    return float(np.mean(latencies))
+
+
 def output_timing(rising, falling, changes):
     """Output changes against CK312: after its falling edge, and setup and hold at its rising edge."""
     all_changes = np.sort(np.concatenate([c[c > rising[0]] for c in changes]))
@@ -155,27 +173,88 @@ def data_orders():
     return unique
 
 
-def measure_lane(raw, corner, bits, peak_delay, devices):
-    """The lane's figures and notes, its data latch inputs by bit and its edge decisions by bit."""
-    figures = {}
-    t = raw.time
-    rising, falling, words, changes = output_words(raw, corner.vdd)
+def edge_inputs(raw, peak_delay):
+    """Each edge latch's input at its clock edges, by the index of the bit sent before the sample.
 
-    # bits against those sent
+    {"even": {index: volts}, "odd": {...}}: the even edge latch samples the even summer on the
+    rising edge of CKE, the odd one the odd summer on the falling edge, half a UI after the data.
+    """
+    t = raw.time
+    cke = raw.vector("v(xlane.ckep)") - raw.vector("v(xlane.cken)")
+    inputs = {}
+    for parity, direction, (p, n) in (("even", +1, ("sep", "sen")), ("odd", -1, ("sop", "son"))):
+        instants = timing.crossings(t, cke, 0.0, direction)
+        instants = instants[instants > SETTLE]
+        if not instants.size:
+            raise MeasureError(f"no {parity} edge clock edge after {SETTLE:g} s")
+        values = timing.sample(t, raw.vector(f"v(xlane.{p})") - raw.vector(f"v(xlane.{n})"), instants)
+        before = np.rint((instants - 0.5 * UI - TX_DELAY - peak_delay) / UI).astype(int)
+        inputs[parity] = {int(index): float(value) for index, value in zip(before, values)}
+    return inputs
+
+
+def edge_shifts(words, order, offset, inputs):
+    """Where the edge outputs stand against the data columns' map: {0: even shift, 16: odd shift}.
+
+    Edge column 32 + j holds the sample after bit c * 32 + order[j] - offset + shift. Of the
+    shifts tried, exactly one must make every edge output equal the sign of its latch input
+    wherever that input lies EDGE_CLEAR or more from zero, with at least MIN_CLEAR_EDGES such
+    samples. Samples between equal bits cannot tell a shift of one bit from the right one when
+    every edge at a crossing votes the same way, so they are not used here.
+    """
+    shifts = {}
+    for first, parity in ((0, "even"), (16, "odd")):
+        if not inputs.get(parity):
+            raise MeasureError(f"no {parity} edge latch inputs")
+        agreeing = []
+        for shift in EDGE_SHIFTS:
+            clear = wrong = 0
+            for c in range(words.shape[0]):
+                for column in range(first, first + 16):
+                    value = inputs[parity].get(c * 32 + int(order[column]) - offset + shift)
+                    if value is not None and abs(value) >= EDGE_CLEAR:
+                        clear += 1
+                        wrong += int(words[c, 32 + column] != int(value > 0))
+            if clear >= MIN_CLEAR_EDGES and not wrong:
+                agreeing.append(shift)
+        if len(agreeing) != 1:
+            raise MeasureError(f"{parity} edge outputs: shifts {agreeing} agree with the latch inputs, "
+                               f"exactly one must")
+        shifts[first] = agreeing[0]
+    return shifts
+
+
+def read_outputs(words, bits, inputs):
+    """Errors against the bits sent, and the lane's data and edge decisions read from its captures.
+
+    inputs are the edge latch inputs (edge_inputs), which place the edge outputs. The reading
+    holds the captures, the data bits and the edge sample after each, both by the index of the
+    bit sent, and the first bit of every capture.
+    """
     orders = data_orders()
     errors, compared, order_index, offset = compare.align(words[:, :32], bits, orders, MAX_LATENCY)
-    figures["errors"] = errors
-    figures["bits"] = compared
-
-    # serial data as received, and the edge samples between them
     order = np.array(orders[order_index])
     serial = {}
     for c in range(words.shape[0]):
         for column in range(32):
             serial[c * 32 + int(order[column]) - offset] = int(words[c, column])
-    edge_violations, edge_checked, lane_edges = edge_check(words, order, offset, serial, with_edges=True)
-    figures["edge_errors"] = edge_violations
-    figures["edge_bits_checked"] = edge_checked
+    shifts = edge_shifts(words, order, offset, inputs)
+    edge_violations, edge_checked, edges = edge_check(words, order, offset, serial, shifts, with_edges=True)
+    figures = {"errors": errors, "bits": compared, "edge_errors": edge_violations, "edge_bits_checked": edge_checked}
+    reading = {"words": words, "serial": serial, "edges": edges,
+               "starts": [c * 32 - offset for c in range(words.shape[0])]}
+    note = (f"alignment: data order {order_index}, offset {offset} bits; edge columns shifted "
+            f"{shifts[0]} (even) and {shifts[16]} (odd) bits from their data columns")
+    return figures, reading, note
+
+
+def measure_lane(raw, corner, bits, peak_delay, devices):
+    """The lane's figures and notes, its data latch inputs by bit, and its reading of the outputs."""
+    t = raw.time
+    rising, falling, words, changes = output_words(raw, corner.vdd)
+    inputs = edge_inputs(raw, peak_delay)
+    figures, reading, alignment = read_outputs(words, bits, inputs)
+    reading["inputs"] = inputs
 
     # eye at the latch D inputs at the sampling instants
     ckd = raw.vector("v(xlane.ckdp)") - raw.vector("v(xlane.ckdn)")
@@ -183,6 +262,7 @@ def measure_lane(raw, corner, bits, peak_delay, devices):
     last = rising[-1]
     eyes = {}
     samples = {}
+    decided = {}
     phases = []
     for parity, direction, nets in (("even", +1, ("sep", "sen")), ("odd", -1, ("sop", "son"))):
         instants = timing.crossings(t, ckd, 0.0, direction)
@@ -193,9 +273,11 @@ def measure_lane(raw, corner, bits, peak_delay, devices):
                                instants[inside])
         eyes[parity] = 1e3 * eye.eye_height(values, np.asarray(bits)[index[inside]])
         samples.update(zip(index[inside].tolist(), (1e3 * values).tolist()))
+        decided.update(zip(index[inside].tolist(), instants[inside].tolist()))
         if direction > 0:
             phases = instants % PERIOD
     figures["eye_height_mv"], worst_parity = eye.worst(eyes)
+    figures["output_latency_ps"] = 1e12 * output_latency(rising, reading["starts"], decided)
     figures["eye_height_even_mv"] = eyes["even"]
     figures["eye_height_odd_mv"] = eyes["odd"]
 
@@ -246,8 +328,56 @@ def measure_lane(raw, corner, bits, peak_delay, devices):
     figures["lv_max_v"] = volts
     figures["lane_ckd_rise_ps"] = 1e12 * float(np.mean(phases))
     notes = [f"eye worst on the {worst_parity} summer", f"lv device with the highest voltage: {device} ({pair})",
-             f"alignment: data order {order_index}, offset {offset} bits"]
-    return figures, notes, samples, lane_edges
+             alignment]
+    return figures, notes, samples, reading
+
+
+def write_outputs(path, reading, source):
+    """The captures and edge latch inputs of a reading, as a text file that read_recorded reads."""
+    lines = [f"# Outputs of the transistor lane, written by write_outputs in benches/lane.py: {source}",
+             "# capture: the 64 outputs at a CK312 rising edge in hex, Q63 first",
+             "# edge: the latch, the index of the bit sent before its sample, its input in V at the clock edge"]
+    lines += [f"capture {line}" for line in join.capture_lines(reading["words"])]
+    lines += [f"edge {parity} {index} {value:.6g}"
+              for parity in ("even", "odd") for index, value in sorted(reading["inputs"][parity].items())]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_recorded(path):
+    """(captures, edge latch inputs) from a file that write_outputs wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no recorded outputs {path}")
+    rows = []
+    inputs = {"even": {}, "odd": {}}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        fields = line.split("#", 1)[0].split()
+        try:
+            if fields and fields[0] == "capture" and len(fields) == 2 and len(fields[1]) == 16:
+                value = int(fields[1], 16)
+                rows.append([(value >> k) & 1 for k in range(64)])
+            elif fields and fields[0] == "edge" and len(fields) == 4 and fields[1] in inputs:
+                index = int(fields[2])
+                if index in inputs[fields[1]]:
+                    raise ValueError("a second value for one sample")
+                inputs[fields[1]][index] = float(fields[3])
+            elif fields:
+                raise ValueError("not a capture or edge line")
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}: {line!r}") from None
+    if len(rows) < 3 or not inputs["even"] or not inputs["odd"]:
+        raise MeasureError(f"{path}: {len(rows)} captures and {len(inputs['even'])}, {len(inputs['odd'])} edge "
+                           f"inputs; at least 3 captures and inputs of both latches are needed")
+    return np.array(rows, dtype=np.int8), inputs
+
+
+def logic_join(folder, reading):
+    """The shipped logic on the recorded outputs, Q[k] on q[k], against the lane bench's own reading."""
+    figures, votes = join.run(folder / "join", reading["words"])
+    unlike, totals = join.compare_votes(votes, reading["serial"], reading["edges"], reading["starts"])
+    return {"logic_prbs_locked": figures["prbs_locked"], "logic_bits_checked": figures["bits_checked"],
+            "logic_bit_errors": figures["bit_errors"], "logic_captures": figures["captures"],
+            "logic_votes_unlike": unlike, **totals}
 
 
 def stream_margins(name, changes, captures):
@@ -263,37 +393,30 @@ def stream_margins(name, changes, captures):
     return margins.capture_margins(changes, inside)
 
 
-def edge_check(words, order, offset, serial, with_edges=False):
+def edge_check(words, order, offset, serial, shifts, with_edges=False):
     """Edge samples between two equal data bits must equal them: (violations, checked).
 
-    The even edge columns follow the even data columns' map and the odd ones the odd
-    columns', each with its own shift of a few bits, which the retiming sets. With with_edges,
-    the edge decisions by bit position (the sample after that bit) come third.
+    The even edge columns follow the even data columns' map and the odd ones the odd columns',
+    each with its own shift (shifts[0] and shifts[16], as edge_shifts finds them). With
+    with_edges, the edge decisions by bit position (the sample after that bit) come third.
     """
     violations = checked = 0
     mapped = {}
     for first in (0, 16):
-        best = None
-        for shift in range(-3, 4):
-            edges = {}
-            for c in range(words.shape[0]):
-                for column in range(first, first + 16):
-                    edges[c * 32 + int(order[column]) - offset + shift] = int(words[c, 32 + column])
-            positions = sorted(p for p in edges if p in serial and p + 1 in serial)
-            data = np.array([serial[p] for p in positions], dtype=int)
-            after = np.array([serial[p + 1] for p in positions], dtype=int)
-            steady = data == after
-            if not steady.any():
-                continue
-            edge = np.array([edges[p] for p in positions], dtype=int)
-            found = int((edge[steady] != data[steady]).sum())
-            if best is None or found < best[0]:
-                best = (found, int(steady.sum()), edges)
-        if best is None:
-            raise MeasureError("no edge sample could be checked")
-        violations += best[0]
-        checked += best[1]
-        mapped.update(best[2])
+        edges = {}
+        for c in range(words.shape[0]):
+            for column in range(first, first + 16):
+                edges[c * 32 + int(order[column]) - offset + shifts[first]] = int(words[c, 32 + column])
+        positions = sorted(p for p in edges if p in serial and p + 1 in serial)
+        data = np.array([serial[p] for p in positions], dtype=int)
+        after = np.array([serial[p + 1] for p in positions], dtype=int)
+        steady = data == after
+        if not steady.any():
+            raise MeasureError("no edge sample between two equal bits could be checked")
+        edge = np.array([edges[p] for p in positions], dtype=int)
+        violations += int((edge[steady] != data[steady]).sum())
+        checked += int(steady.sum())
+        mapped.update(edges)
     return (violations, checked, mapped) if with_edges else (violations, checked)
 
 
@@ -359,10 +482,13 @@ def main():
 
         bits = transmitter.prbs7(LANE_BITS)
         raw = run_lane(corner, codes, bits, devices)
-        figures, notes, samples, lane_edges = measure_lane(raw, corner, bits, records["pulse_peak_ps"] * 1e-12, devices)
-        figures.update(model_comparison(corner, params_path, codes, bits, samples, lane_edges))
+        figures, notes, samples, reading = measure_lane(raw, corner, bits, records["pulse_peak_ps"] * 1e-12, devices)
+        write_outputs(corner.folder / "lane_outputs.txt", reading,
+                      f"signoff's lane bench at {corner.name}, {netlist_kind(corner)}")
+        figures.update(logic_join(corner.folder, reading))
+        figures.update(model_comparison(corner, params_path, codes, bits, samples, reading["edges"]))
         figures["model_ckd_rise_ps"] = float(records["ckd_rise_ps"][codes["pi_data"]]) % (1e12 * PERIOD)
-    except (MeasureError, params.ParamsError, bench_runs.RunError) as error:
+    except (MeasureError, params.ParamsError, bench_runs.RunError, join.JoinError) as error:
         print(f"lane: {error}".replace("=", " "), file=sys.stderr)
         return 1
 

@@ -2,7 +2,8 @@
 // 32 UI one sampling instant at a time: a latch input is the sum of the characterised pulse over
 // the transmitted bits, plus the DT and IIR taps' responses over the earlier decisions, and a latch
 // decides its sign with its offset and noise added. Sampling instants come from the PI tables of
-// the codes present, with sinusoidal and random jitter; every parameter comes from +params.
+// the codes present, with sinusoidal and random jitter; every parameter comes from +params. The
+// decisions reach q in the order and with the latency of the lane's 64 outputs.
 // The model keeps its state in blocking assignments inside its clocked blocks, and its integer
 // indices are wider than the arrays they select.
 /* verilator lint_off BLKSEQ */
@@ -76,6 +77,8 @@ module lane_model (
   real    jitter_start_ps;
   longint unsigned random_state;
   real    offsets [4];                // data even, data odd, edge even, edge odd
+  int     rotation;                   // word boundary in stream samples, set by the dividers' start
+  logic [95:0] data_line, edge_line;  // decisions of the last three cycles, the newest in the top 32
   int     dump_file, detail_file;
 
   // Decisions of the data latches, newest last
@@ -474,10 +477,14 @@ module lane_model (
     if (!$value$plusargs("latch_offsets=%d", use_offsets)) use_offsets = 1;
     if (!$value$plusargs("dump=%s", dump_path)) dump_path = "";
     if (!$value$plusargs("detail=%s", detail_path)) detail_path = "";
+    // At 11 the last bit of a capture is decided 2131 ps before the logic's clock edge at PI code
+    // 59 of the typical parameters, where the transistor lane printed an output_latency_ps of
+    // 2079 at typical with its codes (lane bench, dfe extracted).
+    if (!$value$plusargs("rotation=%d", rotation)) rotation = 11;
     // the pattern starts with the first UI dumped, as the lane bench's transmitter starts its run
     start_at_dump = $test$plusargs("pattern_at_dump");
     if (error_every < 0 || error_start_ui < 0 || sj_uipp < 0.0 || sj_mhz <= 0.0 || rj_ps < 0.0 || noise_mv < 0.0
-        || cal_target_ohm <= 0.0 || tail_scale < 0.0)
+        || cal_target_ohm <= 0.0 || tail_scale < 0.0 || rotation < 0 || rotation > 15)
       $fatal(1, "lane_model: a plusarg is out of range");
 
     read_params();
@@ -517,6 +524,8 @@ module lane_model (
     cal_code = 0;
     cal_compare = 1'b0;
     q = '0;
+    data_line = '0;
+    edge_line = '0;
 
     dump_file = 0;
     detail_file = 0;
@@ -545,6 +554,23 @@ module lane_model (
       if (cal_wait == 1) cal_compare <= term_ohm[cal_code] > cal_target_ohm;
     end
   end
+
+  // The lane's own output order. Output k of the demux_cmos on CML channel c of stream s drives
+  // Q[16s + 4c + k] with sample 4k + (0, 2, 1, 3)[c] of the stream's 16 in a capture. A capture
+  // begins on an odd bit, its edge samples run one bit behind its data, and the rotation moves the
+  // word boundary by whole stream samples, as the dividers' start state does.
+  function automatic logic [63:0] lane_outputs(input logic [95:0] data, input logic [95:0] edges,
+                                               input int boundary);
+    int first, sample;
+    first = 63 - 2 * boundary;
+    for (int column = 0; column < 16; column++) begin
+      sample = 4 * (column % 4) + (column / 4) / 2 + 2 * ((column / 4) % 2);
+      lane_outputs[column]      = data[first + 2 * sample + 1];
+      lane_outputs[16 + column] = data[first + 2 * sample];
+      lane_outputs[32 + column] = edges[first + 2 * sample - 1];
+      lane_outputs[48 + column] = edges[first + 2 * sample];
+    end
+  endfunction
 
   // 32 UI a cycle
 
@@ -613,6 +639,9 @@ module lane_model (
       if (dump_on && dump_file != 0) $fflush(dump_file);
       if (dump_on && detail_file != 0) $fflush(detail_file);
       cycle++;
+      data_line = {word[31:0], data_line[95:32]};
+      edge_line = {word[63:32], edge_line[95:32]};
+      word = lane_outputs(data_line, edge_line, rotation);
     end
     q <= word;
   end

@@ -206,17 +206,20 @@ def edge_words(cycles, serial_bits, rng):
     return words, serial
 
 
+NO_SHIFT = {0: 0, 16: 0}
+
+
 def test_edge_check_counts_disagreeing_edges():
     cycles = 6
     # runs of four equal bits
     serial_bits = np.array([(k // 4) % 2 for k in range(cycles * 32 + 8)])
     words, serial = edge_words(cycles, serial_bits, np.random.default_rng(11))
-    violations, checked = lane.edge_check(words, np.arange(32), 0, serial)
+    violations, checked = lane.edge_check(words, np.arange(32), 0, serial, NO_SHIFT)
     assert violations == 0 and checked > 100
     # positions 8 and 17 of a word lie inside runs, in the even and the odd edge columns
     words[2, 32 + 8] ^= 1
     words[3, 32 + 17] ^= 1
-    violations, _ = lane.edge_check(words, np.arange(32), 0, serial)
+    violations, _ = lane.edge_check(words, np.arange(32), 0, serial, NO_SHIFT)
     assert violations == 2
 
 
@@ -231,8 +234,58 @@ def test_edge_check_catches_a_random_edge_stream():
             words[c, column] = serial_bits[c * 32 + column]
             serial[c * 32 + column] = int(serial_bits[c * 32 + column])
             words[c, 32 + column] = rng.integers(0, 2)
-    violations, checked = lane.edge_check(words, np.arange(32), 0, serial)
+    violations, checked = lane.edge_check(words, np.arange(32), 0, serial, NO_SHIFT)
     assert violations > checked // 5
+
+
+def shifted_edges(shifts, cycles=8, seed=5):
+    """Words whose edge columns stand shifts[0] (even) and shifts[16] (odd) bits from their data
+    columns, and the edge latch inputs (50 mV of the edge's sign, 10 mV at every third crossing)."""
+    rng = np.random.default_rng(seed)
+    bits = rng.integers(0, 2, cycles * 32 + 16)
+    words = np.zeros((cycles, 64), dtype=np.int8)
+    inputs = {"even": {}, "odd": {}}
+    after = {}
+    for position in range(len(bits) - 1):
+        late = position % 3 != 0
+        edge = bits[position] if bits[position] == bits[position + 1] else bits[position + late]
+        after[position] = int(edge)
+        size = 0.01 if bits[position] != bits[position + 1] and position % 3 == 1 else 0.05
+        inputs["even" if position % 2 == 0 else "odd"][position] = size if edge else -size
+    for c in range(cycles):
+        for column in range(32):
+            words[c, column] = bits[8 + c * 32 + column]
+            group = 0 if column % 2 == 0 else 16
+            words[c, 32 + column] = after[8 + c * 32 + column + shifts[group]]
+    return words, inputs
+
+
+# the even bits' columns first, then the odd bits', as the lane's outputs stand
+LANE_COLUMNS = [j for j in range(32) if j % 2 == 0] + [j for j in range(32) if j % 2 == 1]
+
+
+def lane_columns(words):
+    return np.concatenate([words[:, LANE_COLUMNS], words[:, [32 + j for j in LANE_COLUMNS]]], axis=1)
+
+
+def test_edge_shifts_find_each_group_from_its_latch_inputs():
+    # even positions carry the even edge samples, so both shifts are even
+    order = np.array(LANE_COLUMNS)
+    words, inputs = shifted_edges({0: -2, 16: 0})
+    assert lane.edge_shifts(lane_columns(words), order, -8, inputs) == {0: -2, 16: 0}
+    words, inputs = shifted_edges({0: 0, 16: -2})
+    assert lane.edge_shifts(lane_columns(words), order, -8, inputs) == {0: 0, 16: -2}
+
+
+def test_edge_shifts_refuse_inputs_that_place_no_group():
+    words, inputs = shifted_edges({0: -2, 16: 0})
+    lane_words = lane_columns(words)
+    order = np.array(LANE_COLUMNS)
+    flipped = {group: {key: -value for key, value in values.items()} for group, values in inputs.items()}
+    faint = {group: {key: value / 10 for key, value in values.items()} for group, values in inputs.items()}
+    for bad in (flipped, faint, {"even": inputs["even"]}, {"even": {}, "odd": inputs["odd"]}):
+        with pytest.raises(MeasureError):
+            lane.edge_shifts(lane_words, order, -8, bad)
 
 
 def test_eye_plot_refuses_a_folder_without_a_lane_run(tmp_path):
@@ -428,3 +481,46 @@ def test_pulse_response_is_the_same_on_the_extracted_dfe(corner, drawn_corner, m
     # the collectors that the operating-point check reads are the extracted nets
     assert "v(xdfe.fbp)" in decks[-1] and "v(xdfe.xfbmux.ea)" not in decks[-1]
     assert "v(xdfe.xfbmux.ea)" in decks[1]
+
+
+# The recorded outputs of the transistor lane through the shipped logic
+
+RECORDED = CASES / "lane" / "outputs_typical.txt"
+
+
+def test_recorded_outputs_round_trip(tmp_path):
+    words, inputs = lane.read_recorded(RECORDED)
+    path = tmp_path / "outputs.txt"
+    lane.write_outputs(path, {"words": words, "inputs": inputs}, "a test")
+    again, inputs_again = lane.read_recorded(path)
+    assert (again == words).all()
+    assert inputs_again["odd"].keys() == inputs["odd"].keys()
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("capture ", "capture x", 1),
+    lambda text: text.replace("edge even", "edge middle", 1),
+    lambda text: text + "edge odd 5 0.1\nedge odd 5 0.2\n",
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("edge odd")),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("capture"))[:0] + "capture 0\n",
+    lambda text: text + "stray line\n",
+])
+def test_recorded_outputs_refuse_garbled_files(tmp_path, change):
+    path = tmp_path / "outputs.txt"
+    path.write_text(change(RECORDED.read_text()))
+    with pytest.raises(MeasureError):
+        lane.read_recorded(path)
+
+
+def test_recorded_outputs_refuse_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        lane.read_recorded(tmp_path / "none.txt")
+
+
+def test_output_latency_takes_each_capture_last_bit():
+    rising = np.array([10e-9, 13.2e-9, 16.4e-9])
+    starts = [-3, 29, 61]
+    decided = {28: 7.9e-9, 60: 11.1e-9, 92: 14.2e-9, 5: 1e-9}
+    assert lane.output_latency(rising, starts, decided) == pytest.approx((2.1e-9 * 2 + 2.2e-9) / 3)
+    with pytest.raises(MeasureError):
+        lane.output_latency(rising, [0, 32, 64], decided)

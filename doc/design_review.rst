@@ -253,3 +253,23 @@ The drawn dfe block was read once as a layout review would read it: the seven la
      - none
      - Nothing to do.
      - Rows ``dt_tap_monotonic_mismatch`` and ``iir_tap_monotonic_mismatch`` with ten mismatch samples on the extraction.
+
+The lane joined to the logic
+----------------------------
+
+The transistor lane's recorded outputs were fed, each on its own input, into the logic, and the documents were read against the code and the benches they describe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - The 64 outputs come in the demultiplexer tree's order with the edges one bit behind, the logic read them in time order, and its PRBS7 checker never locked on the transistor lane's outputs.
+     - high
+     - lane_order maps them at the logic's input (doc/notes/lane-output-order.md).
+     - Rows ``lane_logic_prbs_bits``, ``lane_logic_prbs_errors`` and ``lane_logic_votes``; the join bench at all 16 divider start states.

@@ -192,16 +192,22 @@ module vistap_logic (
     .cal_strobe, .tcode(cal_tcode), .busy(), .done(cal_done), .failed(cal_failed)
   );
 
-  // words
+  // the lane's outputs in time order, and the words
+  logic [63:0] ordered;
+
+  lane_order order (
+    .clk(ck312), .rst_n(lane_rst_n), .q, .ordered
+  );
+
   word words (
-    .clk(ck312), .rst_n(lane_rst_n), .q, .rx_data, .rx_edge, .word_valid
+    .clk(ck312), .rst_n(lane_rst_n), .q(ordered), .rx_data, .rx_edge, .word_valid
   );
 
   assign word_clk = ck312;
 
   // clock recovery
   cdr clock_recovery (
-    .clk(ck312), .rst_n(loop_rst_n), .q, .enable(cdr_run),
+    .clk(ck312), .rst_n(loop_rst_n), .q(ordered), .enable(cdr_run),
     .proportional_shift(lane_proportional), .integral_shift(lane_integral),
     .override_enable(lane_override[4]), .override_code(lane_override_pi_data),
     .pi_data_code, .pi_edge_code, .pi_data_lines, .pi_edge_lines, .locked
@@ -215,7 +221,7 @@ module vistap_logic (
   logic [4:0]  corrected_dt;
 
   adapter adaptation (
-    .clk(ck312), .rst_n(loop_rst_n), .q, .enable(adapt_run),
+    .clk(ck312), .rst_n(loop_rst_n), .q(ordered), .enable(adapt_run),
     .window_log2(lane_window_log2), .min_transitions(lane_min_transitions),
     .dead_zone(lane_dead_zone), .settle_windows(lane_settle_windows),
     .restart_dt, .corrected(correction_applied),

@@ -128,3 +128,19 @@ def test_garbled_inputs_fail():
 def test_missing_case_file_fails():
     with pytest.raises(FileNotFoundError):
         read_deck_case("no_such_demux_case.txt")
+
+
+def test_lane_captures_put_each_stream_at_its_bit():
+    data = list(range(400))
+    edges = [1000 + t for t in range(399)]
+    captures, firsts = demux_map.lane_captures(data, edges, (1, 1, (0, 0)))
+    whole = [(capture, first) for capture, first in zip(captures, firsts) if None not in capture]
+    assert len(whole) > 8
+    for capture, first in whole:
+        # the odd stream's sample 0 first, then the even one's; channel 2 holds sample 1
+        assert capture[16] == first and capture[0] == first + 1 and capture[24] == first + 2
+        # the even edge runs one sample behind, the odd edge beside its bit
+        assert capture[32] == 1000 + first - 1 and capture[48] == 1000 + first
+        assert sorted(capture[:32]) == list(range(first, first + 32))
+        assert sorted(capture[32:]) == list(range(1000 + first - 1, 1000 + first + 31))
+    assert [first for _, first in whole][1] - whole[0][1] == 32

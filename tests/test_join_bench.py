@@ -1,9 +1,13 @@
 """benches/join.py: the lane's outputs through the shipped logic, and the lane bench's own votes."""
 
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
 import join
+from measure import demux_map
 
 GOOD = """votes 1 3 4 0f0f0f0f
 votes 2 0 0 ffffffff
@@ -136,3 +140,61 @@ def test_compare_votes_counts_unlike_captures():
     unlike, _ = join.compare_votes({1: good[1], 2: (early, late, data[::-1])}, serial, edges, starts)
     assert unlike == 1
 
+
+# The shipped logic on the clock-level model of the lane's outputs
+ROOT = join.ROOT
+
+
+def prbs7(length):
+    history = [1] * 7
+    bits = []
+    for _ in range(length):
+        bit = history[-6] ^ history[-7]
+        bits.append(bit)
+        history = history[1:] + [bit]
+    return bits
+
+
+def model_run(state, tmp_path, image):
+    """The join bench on the model's captures for a start state: (figures, unlike votes, words)."""
+    data = prbs7(720)
+    # edge samples: every third one early, the rest late
+    edges = [data[t] if t % 3 == 0 else data[t + 1] for t in range(len(data) - 1)]
+    captures, firsts = demux_map.lane_captures(data, edges, state)
+    whole = [(capture, first) for capture, first in zip(captures, firsts) if None not in capture]
+    assert len(whole) >= 16
+    words = np.array([capture for capture, _ in whole])
+    figures, votes = join.run(tmp_path / "run", words, image)
+    serial = dict(enumerate(data))
+    unlike, totals = join.compare_votes(votes, serial, dict(enumerate(edges)), [first for _, first in whole])
+    return figures, unlike, totals, len(whole)
+
+
+@pytest.fixture(scope="module")
+def join_image(tmp_path_factory):
+    return join.build(tmp_path_factory.mktemp("join_build"))
+
+
+@pytest.mark.parametrize("state", demux_map.start_states())
+def test_logic_reads_every_start_state_in_time_order(state, tmp_path, join_image):
+    figures, unlike, totals, count = model_run(state, tmp_path, join_image)
+    assert figures["prbs_locked"] == 1
+    assert figures["bit_errors"] == 0
+    # a word for history and one to lock on, and the one that the last capture may leave open
+    assert figures["bits_checked"] >= 64 * (count // 2 - 3)
+    assert unlike == 0
+    assert totals["logic_early_votes"] > 0 and totals["logic_late_votes"] > totals["logic_early_votes"]
+
+
+def test_exchanged_edge_streams_are_caught(tmp_path):
+    """The edge streams exchanged, from a deliberate test bug applied to a copy of the RTL."""
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    patch = ROOT / "tests" / "faults" / "lane_order_edges.patch"
+    done = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(patch)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    image = join.build(tmp_path / "build", copy)
+    figures, unlike, _, count = model_run(demux_map.start_states()[0], tmp_path, image)
+    # the data bits still arrive in order, and only the votes show the slip
+    assert figures["prbs_locked"] == 1 and figures["bit_errors"] == 0
+    assert unlike > count // 2

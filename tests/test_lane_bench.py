@@ -488,6 +488,18 @@ def test_pulse_response_is_the_same_on_the_extracted_dfe(corner, drawn_corner, m
 RECORDED = CASES / "lane" / "outputs_typical.txt"
 
 
+def test_shipped_logic_reads_the_recorded_transistor_outputs(tmp_path):
+    words, inputs = lane.read_recorded(RECORDED)
+    figures, reading, note = lane.read_outputs(words, lane.transmitter.prbs7(lane.LANE_BITS), inputs)
+    assert figures["errors"] == 0 and figures["bits"] >= 254
+    assert "shifted -2 (even) and 0 (odd)" in note
+    joined = lane.logic_join(tmp_path, reading)
+    assert joined["logic_prbs_locked"] == 1
+    assert joined["logic_bit_errors"] == 0 and joined["logic_bits_checked"] >= 128
+    assert joined["logic_votes_unlike"] == 0
+    assert joined["logic_early_votes"] + joined["logic_late_votes"] > 100
+
+
 def test_recorded_outputs_round_trip(tmp_path):
     words, inputs = lane.read_recorded(RECORDED)
     path = tmp_path / "outputs.txt"

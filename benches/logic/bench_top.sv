@@ -17,6 +17,7 @@ module bench_top (
 
   // lane side of the logic
   output logic [63:0] q,
+  output logic [63:0] ordered,
   output logic [4:0]  tcode,
   output logic [4:0]  dt_code,
   output logic [4:0]  iir_code,
@@ -66,6 +67,7 @@ module bench_top (
     .cal_strobe, .clock_pattern, .jitter_on, .dump_on, .cal_compare, .q
   );
 
+  assign ordered            = dut.ordered;
   assign state              = dut.state;
   assign lane_state         = dut.lane_state;
   assign dt_adapted         = dut.dt_adapted;

@@ -923,7 +923,7 @@ void case_clock_pattern(Bench &b)
     int64_t first_cycle = -1;
     uint32_t moves_at_first = 0, moves_before = 0;
     b.monitors.push_back([&]() {
-        uint32_t data = static_cast<uint32_t>(b.top->q & 0xFFFFFFFFull);
+        uint32_t data = static_cast<uint32_t>(b.top->ordered & 0xFFFFFFFFull);
         // the first 1010 bit lies in the cycle before the first whole 1010 word
         if (raised && first_cycle < 0 && alternating(data)) {
             first_cycle = static_cast<int64_t>(b.ck312_cycles) - 1;

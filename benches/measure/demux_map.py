@@ -14,6 +14,13 @@ from . import MeasureError
 # clock-level model below derives this.
 STREAMS = ("even_data", "odd_data", "even_edge", "odd_edge")
 WORD = 16
+# What each stream holds at the first stage's n-th capture, in the lane's time order: (data or
+# edge, offset), for data bit 2n + offset or the edge sample after that bit. The stage captures
+# about 75 ps after CKD rises. By then latch R of the even data and the odd edge's second
+# retiming latch, both open while CKD is high, have taken their new values, while latch R of the
+# odd data and the even edge's second latch hold theirs. So an even edge comes one capture after
+# its bit, and the edges run one bit behind the data.
+FIRST_STAGE = (("data", 1), ("data", 0), ("edge", -1), ("edge", 0))
 
 
 def output(stream, channel, k):
@@ -158,3 +165,28 @@ def find_offset(words, sent):
         if best is None or errors < best[0]:
             best = (errors, length, offset)
     return best
+
+
+def lane_captures(data, edges, state):
+    """The 64 outputs at every word of the clock-level model for a start state, and each word's first bit.
+
+    data[t] is bit t and edges[t] the edge sample after it, in time order. Output 16s + 4c + k
+    of each capture holds its stream's value (FIRST_STAGE), None where a latch still holds its
+    power-up state or the bit lies outside the lists. The first bit is the earliest data bit
+    that the word carries, None where a data output holds no bit.
+    """
+    def value(stream, n):
+        if n is None:
+            return None
+        kind, offset = FIRST_STAGE[stream]
+        values = data if kind == "data" else edges
+        t = 2 * n + offset
+        return values[t] if 0 <= t < len(values) else None
+
+    captures = []
+    firsts = []
+    for word in simulate(list(range(len(data) // 2)), state):
+        captures.append([value(stream, n) for stream in range(len(STREAMS)) for n in word])
+        known = None not in word
+        firsts.append(min(2 * n + offset for n in word for _, offset in FIRST_STAGE[:2]) if known else None)
+    return captures, firsts

@@ -54,9 +54,15 @@ off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending
    ── 16 × cml2cmos ── 16 × demux_cmos 1:4 ── Q[63:0]
  CK4 ── cml2cmos ── clkdiv_cmos ── PH0..PH3, CK312
 
- Q[63:0], CK312 ── logic (rtl/, APB registers on PCLK) ── 64-bit data and edge words at 156.25 MHz
-                   └─ TCODE, DT, IIR and TAU codes, both interpolators' lines ── back to the lane
+ Q[63:0], CK312 ── lane_order ── logic (rtl/, APB registers on PCLK) ── 64-bit data and edge words at 156.25 MHz
+                                └─ TCODE, DT, IIR and TAU codes, both interpolators' lines ── back to the lane
 ```
+
+Q[16s + 4c + k] is output k of the demux_cmos on CML channel c of stream s (data even, data odd,
+edge even, edge odd in that order), and carries sample 4k + (0, 2, 1, 3)[c] of the stream's 16 in a
+capture. One capture holds data bits n to n + 31, the odd stream's first, and the edge samples
+after bits n - 1 to n + 30. Q[k] joins the logic's q[k], and lane_order, the logic's first
+module, puts them in time order (the table in doc/logic.md, "Capture of the lane's outputs").
 
 Every block is a hand-written SPICE subcircuit in `circuits/`, one block a file, with the reason
 for each size beside its devices; `circuits/lane.sp` holds instances only. `circuits/README.md`
@@ -197,9 +203,16 @@ bits through the channel into the pads, the 5 GHz I and Q clocks come from 50 oh
 64 outputs with the bits sent and prints `errors`, `bits`, `eye_height_mv`, `energy_pj_per_bit`
 (vcc, vdd and IREF supplies, every clock buffer inside the lane), the highest voltage across any
 sg13_lv device, the capture margins of both CML demultiplexer stages, the edges of CKD, CKE, CK2
-and CK4, the output change times against CK312 and its own CPU time. The model then runs on the
-lane's own bits with the same codes, and the bench prints the model's eye against the lane's
-(`model_eye_error_pct`) and compares every edge decision of the two. It prints the TCODE and the
+and CK4, the output change times against CK312, the time from the decision of a capture's last bit
+to the CK312 edge that takes it (`output_latency_ps`) and its own CPU time. Each group of edge
+outputs is placed by the edge latch's input at its clock edges: wherever that input stands 30 mV or
+more from zero, the output must equal its sign. The recorded outputs then go, Q[k] on q[k], into
+the logic in Icarus (benches/join.py), which prints its PRBS7 checker's bits and errors and its
+phase detector's votes on every capture against the bench's own reading (`logic_bits_checked`,
+`logic_bit_errors`, `logic_votes_unlike`), and the bench writes the outputs and the edge latch
+inputs to `lane_outputs.txt` in its run folder. The model then runs on the lane's own bits with
+the same codes, and the bench prints the model's eye against the lane's (`model_eye_error_pct`)
+and compares every edge decision of the two. It prints the TCODE and the
 codes it ran at. It exits non-zero when a simulation fails, an operating point fails its check
 or a figure cannot be measured.
 
@@ -266,7 +279,7 @@ another reads the RTL in Verilator (lint), Icarus and Yosys (synthesis without l
 | logic | the RTL, the C code and the model in Verilator, eight cases (no corners) | `failures`, `cases` (`logic_bench_failures`, `logic_bench_cases`) |
 | reset | the RTL in Icarus through both resets (no corners) | `unknown_bits`, `checked_bits` (`reset_unknown_outputs`, `reset_outputs_checked`) |
 | model | characterisation, then the logic and the model from reset, at every corner | `settle_us`, `clock_pattern_moves`, `jtol_10mhz_uipp`, `adaptation_penalty_pct` (`adaptation_settled`, `clock_pattern_frozen`, `jitter_tolerance`) |
-| lane | as model, then the transistor lane with the codes found, at every corner | as described above (`prbs_*`, `eye_height`, `energy`, `model_eye_agreement`, `lane_lv_max`) |
+| lane | as model, then the transistor lane with the codes found, and its outputs through the logic, at every corner | as described above (`prbs_*`, `eye_height`, `energy`, `model_eye_agreement`, `lane_lv_max`, `lane_logic_*`) |
 
 `make budget` prints the link budget from the typical model parameters (model/link_budget.py:
 loss, cursors, noise, jitter and energy tables; it writes the channel as a Touchstone file under
@@ -325,7 +338,7 @@ stands in `signoff/pending`.
 | rtl/ | the logic, one module a file |
 | sw/ | the C bring-up code and its header |
 | signoff/ | `vistap.toml`, `dfe.toml`, the locked limits and `pending` |
-| tests/ | tests of our own code and the benches' failure paths; `tests/cases/` holds inputs written here (among them the typical model parameters, written by the model bench) and `tests/faults/` the planted faults |
+| tests/ | tests of our own code and the benches' failure paths; `tests/cases/` holds inputs written here (among them the typical model parameters, written by the model bench, and the transistor lane's outputs at typical, written by the lane bench) and `tests/faults/` the planted faults |
 | doc/ | `design_review.rst`, the channel's, the dfe's and the logic's descriptions, the register map, `notes/` (one note for each design failure met, with cause and fix), `plots/` |
 
 `make plots` remakes the channel plot; `benches/plot_eye.py RUN_FOLDER` draws the eye plot from a

@@ -10,6 +10,7 @@ the C code in sw/ brings the lane up through them.
 | Module | Clock | Function |
 |---|---|---|
 | vistap_logic | both | top: resets, synchronisers, code registers to the lane |
+| lane_order | CK312 | the lane's 64 outputs in time order, edge samples beside their transitions |
 | apb_regs | PCLK | APB3 register block |
 | clock_detect | both | CK312 present flag on PCLK |
 | sync_bit, sync_handshake | both | two-flop synchroniser, request/acknowledge handshake for multi-bit fields |
@@ -159,10 +160,34 @@ rising edge, half a period later. The logic's input constraints take the minimum
 output delays after the falling edge that the lane bench prints at each corner
 (`out_change_after_ck312_fall_min_ps` and `..._max_ps`).
 
+The outputs come in the order of the demultiplexer tree, not in time order. Q[16s + 4c + k] is
+output k of the demux_cmos on CML channel c of stream s, and carries sample p = 4k + (0, 2, 1,
+3)[c] of the 16 that the stream holds in one capture. A capture holds 32 consecutive data bits n
+to n + 31, the odd stream's first, and the edge samples after bits n - 1 to n + 30, because an
+even edge reaches the first demultiplexer stage one capture after its bit
+(doc/notes/lane-output-order.md). lane_order, the first module behind q, puts them in time order
+and holds the capture's last bit for the next cycle. word, cdr and adapter read its output `ordered`, in
+which bits 0 to 31 are 32 consecutive data bits with the earliest in bit 0 and bit 32 + j is the
+edge sample between bit j and the next:
+
+| Outputs | Stream | Holds | In `ordered` |
+|---|---|---|---|
+| Q0 to Q15 | data even | bit n + 2p + 1 | bit 2p + 2; Q15 (p = 15) as bit 0 of the next cycle |
+| Q16 to Q31 | data odd | bit n + 2p | bit 2p + 1 |
+| Q32 to Q47 | edge even | the sample after bit n + 2p - 1 | bit 32 + 2p |
+| Q48 to Q63 | edge odd | the sample after bit n + 2p | bit 32 + 2p + 1 |
+
+For example Q16 carries bit n, Q0 bit n + 1 and Q24 bit n + 2, and Q32 the edge sample between
+bits n - 1 and n. The dividers' start state moves n by whole stream samples only, which the
+checker and the loops do not see.
+
 ## Benches
 
 The logic bench (benches/logic.py) builds build/logic/vistap_bench with Verilator from the RTL,
-the lane model, a bench top and the C code (`make logic-bench`). Its C++ main owns time: it
+the lane model, a bench top and the C code (`make logic-bench`). The model hands the logic its
+decisions in the lane's own output order, with the edge samples one bit behind and its word
+boundary at +rotation stream samples (11 by default, near the latency of the transistor lane at
+typical). Its C++ main owns time: it
 toggles PCLK at 100 MHz and CK312 at 312.5 MHz, or leaves CK312 stopped, and turns every register
 call of the C code into an APB transfer. Each run is one case, `vistap_bench +case=NAME
 +params=FILE` with the model's plusargs, and prints `case NAME: pass` or `case NAME: fail:` with
@@ -186,6 +211,12 @@ They print figures (`name = value`) for their callers to judge. +cdr_gain=N, +ad
 clock_pattern, jtol and tail_change, and +switch_ns=N delays the switch to 1010 of clock_pattern
 by N ns. The model bench trains with TIMEOUT_ADAPT at 20 us, so that a slow settling is measured
 rather than cut off by the sequencer's own 8 us.
+
+The lane bench joins the transistor lane to the logic as well: benches/join.py feeds the lane's
+recorded outputs, Q[k] on q[k], into vistap_logic in Icarus and prints the PRBS7 checker's bits and
+errors and the phase detector's early and late votes on every capture, beside the votes that the
+lane bench reads from the same outputs (rows `lane_logic_prbs_bits`, `lane_logic_prbs_errors` and
+`lane_logic_votes`).
 
 The reset bench (benches/reset.py) runs vistap_logic in Icarus through presetn with both clocks
 running, reads every register, and then holds and releases the lane side with

@@ -257,7 +257,7 @@ The drawn dfe block was read once as a layout review would read it: the seven la
 The lane joined to the logic
 ----------------------------
 
-The transistor lane's recorded outputs were fed, each on its own input, into the logic, and the documents were read against the code and the benches they describe.
+The transistor lane's recorded outputs were fed, each on its own input, into the logic, and two statements of the documents were checked against the C code and the lane deck.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +269,12 @@ The transistor lane's recorded outputs were fed, each on its own input, into the
      - Fix
      - Covered by
    * - J1
-     - The 64 outputs come in the demultiplexer tree's order with the edges one bit behind, the logic read them in time order, and its PRBS7 checker never locked on the transistor lane's outputs.
+     - The outputs come in the tree's order, edges a bit behind. The logic read them in time order and never locked on the lane's outputs.
      - high
-     - lane_order maps them at the logic's input (doc/notes/lane-output-order.md).
-     - Rows ``lane_logic_prbs_bits``, ``lane_logic_prbs_errors`` and ``lane_logic_votes``; the join bench at all 16 divider start states.
+     - lane_order maps them at the logic's input.
+     - Rows ``lane_logic_*``; the join bench at 16 start states.
+   * - J2
+     - vistap_bringup() never writes K, and the lane table's PI codes named no clock phase of the bench.
+     - low
+     - doc/logic.md and README corrected.
+     - The documents.

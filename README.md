@@ -110,6 +110,9 @@ model's):
 | highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.225 | 1.311 | at most 1.32 |
 | CPU time: characterisation, whole lane bench | 11.4, 23.1 min | 12.8, 27.1 | 12.4, 26.6 | 11.9, 26.7 | 4 and 15 in the plan |
 
+A PI code is a sampling phase only against the bench's phase between clocks and data, which
+"Lane bench" below gives, so the PI codes in this table hold for that phase alone.
+
 Training on the model at each corner (model bench; figures of the model, from reset, with its
 parameters characterised on the extracted dfe):
 
@@ -199,7 +202,9 @@ fast_cold (`dfe_dt_tap_full_scale`, 150 to 200), and the layout fault failed LVS
 (model/characterise.py), trains the logic on the model from reset, and then runs the corner's
 whole transistor deck with the codes that the logic found: the bench transmitter sends 420 PRBS7
 bits through the channel into the pads, the 5 GHz I and Q clocks come from 50 ohm per side with
-30 ps edges through 10 pF, and IREF from a current source with 10 Mohm beside it. It aligns the
+30 ps edges through 10 pF, and IREF from a current source with 10 Mohm beside it. The clocks are
+0.15 V a side open circuit (about 300 mVppd at the pins), with CKIP rising through zero at k x 200
+ps and Q 50 ps after I, and the transmitter's bit k starts at 0.3 ns + k UI. It aligns the
 64 outputs with the bits sent and prints `errors`, `bits`, `eye_height_mv`, `energy_pj_per_bit`
 (vcc, vdd and IREF supplies, every clock buffer inside the lane), the highest voltage across any
 sg13_lv device, the capture margins of both CML demultiplexer stages, the edges of CKD, CKE, CK2

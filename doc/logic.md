@@ -125,10 +125,11 @@ The DT rule settles where the edge sample is clean, 1.5 UI after decision n-2, b
 sample 1 UI after it needs more DT, because the pulse falls faster between those two instants
 than the IIR tap's response does. The DT code applied is therefore the adapted code plus
 round(k * iir / 32), clipped to 31, with k in the K register. For example, k = 11 and an IIR
-code of 17 add 6 DT codes. K resets to 11, and the bring-up code writes the value that the
-characterisation finds at the lane's corner (4 to 11 on the four corners' models), which solves
-the edge rules for the codes they settle at and takes the DT code that the data sample needs
-there. The three rules run together, and the correction is applied only
+code of 17 add 6 DT codes. K resets to 11 and vistap_bringup() leaves it there. A host may write
+another value with vistap_set_k() before the start, and the model bench writes the k that the
+characterisation finds at its corner (5 to 12 in the README's lane table), which solves the edge
+rules for the codes they settle at and takes the DT code that the data sample needs there. The
+three rules run together, and the correction is applied only
 after all three have settled. Whenever the IIR amplitude or its time constant has to move again
 (in adapt, or in gated adaptation during track), the correction is removed and the DT rule
 restarts. It returns only when all three have settled again.

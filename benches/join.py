@@ -1,14 +1,11 @@
-#!/usr/bin/env python3
 """Join bench: the lane's recorded outputs through the shipped logic in Icarus, beside the lane bench's own reading."""
 
-import argparse
 import re
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
+
+import icarus
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "join" / "join_tb.sv"
@@ -44,23 +41,6 @@ def _captures(words):
 def capture_lines(words):
     """One hex line a capture, Q63 first."""
     return [f"{sum(int(bit) << k for k, bit in enumerate(row)):016x}" for row in _captures(words)]
-
-
-def read_captures(path):
-    """Captures from a hex file as capture_lines writes it; '#' starts a comment."""
-    path = Path(path)
-    if not path.is_file():
-        raise JoinError(f"no capture file {path}")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.split("#", 1)[0].strip()
-        if not text:
-            continue
-        if not re.fullmatch(r"[0-9a-fA-F]{16}", text):
-            raise JoinError(f"{path}:{number}: not a 16-digit hex capture: {line!r}")
-        value = int(text, 16)
-        rows.append([(value >> k) & 1 for k in range(OUTPUTS)])
-    return _captures(np.array(rows, dtype=np.int64).reshape(-1, OUTPUTS))
 
 
 def parse(stdout, count):
@@ -112,23 +92,12 @@ def parse(stdout, count):
 
 def build(work, rtl=ROOT / "rtl"):
     """The Icarus image of the join bench on the RTL in rtl, in work."""
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise JoinError(f"missing tool: {tool}")
-    sources = sorted(Path(rtl).glob("*.sv"))
-    if not sources:
-        raise JoinError(f"no RTL in {rtl}")
-    if not TESTBENCH.is_file():
-        raise JoinError(f"missing testbench: {TESTBENCH}")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    image = work / "join_tb.vvp"
-    image.unlink(missing_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "join_tb",
-                               *map(str, sources), str(TESTBENCH)], capture_output=True, text=True)
-    if compiled.returncode != 0 or not image.is_file():
-        raise JoinError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()}")
-    return image
+    try:
+        return icarus.build(TESTBENCH, "join_tb", work / "join_tb.vvp", rtl)
+    except icarus.IcarusError as error:
+        raise JoinError(str(error)) from None
 
 
 def run(work, words, image=None):
@@ -144,13 +113,11 @@ def run(work, words, image=None):
         raise JoinError(f"no join bench image {image}")
     captures = work / CAPTURES_NAME
     captures.write_text("".join(line + "\n" for line in lines))
-    simulated = subprocess.run(["vvp", "-n", str(image.resolve()), f"+captures={captures.name}", f"+count={len(lines)}"],
-                               cwd=work, capture_output=True, text=True)
-    (work / "join.log").write_text(simulated.stdout + simulated.stderr)
-    if simulated.returncode != 0:
-        last = (simulated.stdout + simulated.stderr).strip().splitlines()[-1:]
-        raise JoinError(f"vvp exited with {simulated.returncode}: {' '.join(last) or 'no output'}")
-    return parse(simulated.stdout, len(lines))
+    try:
+        stdout = icarus.simulate(image, work, work / "join.log", [f"+captures={captures.name}", f"+count={len(lines)}"])
+    except icarus.IcarusError as error:
+        raise JoinError(str(error)) from None
+    return parse(stdout, len(lines))
 
 
 def lane_votes(serial, edges, start, data):
@@ -200,23 +167,3 @@ def compare_votes(votes, serial, edges, starts):
         unlike += (early, late) != expected
     return unlike, totals
 
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("captures", type=Path, help="hex file of captures, one a line, Q63 first")
-    parser.add_argument("--work", type=Path, default=ROOT / "build" / "join", help="run folder")
-    arguments = parser.parse_args()
-    try:
-        figures, votes = run(arguments.work, read_captures(arguments.captures))
-    except JoinError as error:
-        print(f"join bench: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value}")
-    print(f"early_votes = {sum(vote[0] for vote in votes.values())}")
-    print(f"late_votes = {sum(vote[1] for vote in votes.values())}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -3,10 +3,13 @@
 
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
+
+# bytecode caches would land in the project, outside SIGNOFF_DIR
+sys.dont_write_bytecode = True
+
+import icarus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "reset" / "reset_tb.sv"
@@ -59,26 +62,12 @@ def parse(stdout):
 
 
 def run(work):
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise ResetError(f"missing tool: {tool}")
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
-    if not sources:
-        raise ResetError("no RTL in rtl/")
-    if not TESTBENCH.is_file():
-        raise ResetError(f"missing testbench: {TESTBENCH}")
-    image = work / "reset_tb.vvp"
-    image.unlink(missing_ok=True)
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
-                               *map(str, sources), str(TESTBENCH)], capture_output=True, text=True)
-    if compiled.returncode != 0 or not image.is_file():
-        raise ResetError(f"iverilog failed: {(compiled.stderr or compiled.stdout).strip()}")
-    simulated = subprocess.run(["vvp", "-n", str(image)], cwd=work, capture_output=True, text=True)
-    (work / "reset.log").write_text(simulated.stdout + simulated.stderr)
-    if simulated.returncode != 0:
-        last = (simulated.stdout + simulated.stderr).strip().splitlines()[-1:]
-        raise ResetError(f"vvp exited with {simulated.returncode}: {' '.join(last) or 'no output'}")
-    return parse(simulated.stdout)
+    try:
+        image = icarus.build(TESTBENCH, "reset_tb", work / "reset_tb.vvp")
+        stdout = icarus.simulate(image, work, work / "reset.log")
+    except icarus.IcarusError as error:
+        raise ResetError(str(error)) from None
+    return parse(stdout)
 
 
 def main():

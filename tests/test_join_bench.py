@@ -51,16 +51,12 @@ def test_parse_refuses_garbled_output(text):
 
 # Capture files
 
-def test_capture_lines_put_q63_first(tmp_path):
+def test_capture_lines_put_q63_first():
     words = np.zeros((3, 64), dtype=int)
     words[0, 0] = 1
     words[1, 63] = 1
     words[2, 4] = 1
-    lines = join.capture_lines(words)
-    assert lines == ["0000000000000001", "8000000000000000", "0000000000000010"]
-    path = tmp_path / "captures.hex"
-    path.write_text("# from a test\n" + "\n".join(lines) + "\n")
-    assert (join.read_captures(path) == words).all()
+    assert join.capture_lines(words) == ["0000000000000001", "8000000000000000", "0000000000000010"]
 
 
 @pytest.mark.parametrize("words", [
@@ -71,19 +67,6 @@ def test_capture_lines_put_q63_first(tmp_path):
 def test_capture_lines_refuse_bad_captures(words):
     with pytest.raises(join.JoinError):
         join.capture_lines(words)
-
-
-@pytest.mark.parametrize("text", ["00000000000000001\n" * 3, "000000000000000g\n" * 3, "0" * 16 + "\n"])
-def test_read_captures_refuses_garbled_files(tmp_path, text):
-    path = tmp_path / "captures.hex"
-    path.write_text(text)
-    with pytest.raises(join.JoinError):
-        join.read_captures(path)
-
-
-def test_read_captures_refuses_a_missing_file(tmp_path):
-    with pytest.raises(join.JoinError):
-        join.read_captures(tmp_path / "none.hex")
 
 
 # The lane's own votes

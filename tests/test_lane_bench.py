@@ -536,3 +536,22 @@ def test_output_latency_takes_each_capture_last_bit():
     assert lane.output_latency(rising, starts, decided) == pytest.approx((2.1e-9 * 2 + 2.2e-9) / 3)
     with pytest.raises(MeasureError):
         lane.output_latency(rising, [0, 32, 64], decided)
+
+
+def test_edge_inputs_sample_each_latch_at_its_clock_edge(tmp_path):
+    from measure.rawfile import read_raw
+    t = np.linspace(6e-9, 9e-9, 30001)
+    # CKE rises at 7.05 ns + k x 200 ps and falls 100 ps later, with 2 ps edges
+    phase = np.mod(t - 7.05e-9, 200e-12)
+    cke = np.where(phase < 100e-12, 0.1, -0.1) * np.minimum(1, np.minimum(phase, np.abs(100e-12 - phase)) / 1e-12 + 0.01)
+    vectors = {"time": t, "v(xlane.ckep)": cke / 2, "v(xlane.cken)": -cke / 2,
+               "v(xlane.sep)": 1e6 * (t - 7e-9), "v(xlane.sen)": np.zeros_like(t),
+               "v(xlane.sop)": np.zeros_like(t), "v(xlane.son)": 1e6 * (t - 7e-9)}
+    write_ascii_raw(tmp_path / "edges.raw", vectors)
+    inputs = lane.edge_inputs(read_raw(tmp_path / "edges.raw"), 0.7e-9)
+    # the even latch after bits 60, 62, ..., the odd one, with the sign turned, after 61, 63, ...
+    assert inputs["even"][60] == pytest.approx(0.05e-3, abs=2e-6)
+    assert inputs["even"][62] == pytest.approx(0.25e-3, abs=2e-6)
+    assert inputs["odd"][61] == pytest.approx(-0.15e-3, abs=2e-6)
+    assert set(inputs["even"]) <= set(range(0, 100, 2)) and set(inputs["odd"]) <= set(range(1, 100, 2))
+    assert inputs["even"][58] == pytest.approx(-0.15e-3, abs=2e-6)

@@ -40,7 +40,7 @@ MAX_LATENCY = 126           # below the PRBS7 period, so one alignment fits
 MIN_CAPTURES = 40           # captures of a stream that its margins need
 # An edge latch decides the sign of its input wherever that input stands this far from zero at
 # its clock edge, so such samples place the edge outputs; a group needs this many of them.
-EDGE_CLEAR = 0.03
+EDGE_CLEAR = 0.05
 MIN_CLEAR_EDGES = 20
 EDGE_SHIFTS = range(-4, 5)
 

@@ -210,7 +210,7 @@ ps and Q 50 ps after I, and the transmitter's bit k starts at 0.3 ns + k UI. It 
 sg13_lv device, the capture margins of both CML demultiplexer stages, the edges of CKD, CKE, CK2
 and CK4, the output change times against CK312, the time from the decision of a capture's last bit
 to the CK312 edge that takes it (`output_latency_ps`) and its own CPU time. Each group of edge
-outputs is placed by the edge latch's input at its clock edges: wherever that input stands 30 mV or
+outputs is placed by the edge latch's input at its clock edges: wherever that input stands 50 mV or
 more from zero, the output must equal its sign. The recorded outputs then go, Q[k] on q[k], into
 the logic in Icarus (benches/join.py), which prints its PRBS7 checker's bits and errors and its
 phase detector's votes on every capture against the bench's own reading (`logic_bits_checked`,

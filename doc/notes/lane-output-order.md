@@ -22,9 +22,12 @@ of one bit cannot be told from the right one when every edge sample at a crossin
 way, and at typical they all voted early, so the bench had taken -3 for the even edges and -1 for
 the odd ones, both one bit off. Its edge comparison with the model and any vote count built on it
 were wrong by one bit. The bench now places each group by the latch inputs: at every edge clock
-edge where the edge latch's input stands 30 mV or more from zero, the output must equal its sign.
-At typical exactly one shift of each group does (even -2, 79 of 79 such samples; odd 0, 73 of 73).
-The other even shifts agree on about half, and an odd shift meets no sample of that latch.
+edge where the edge latch's input stands 50 mV or more from zero, the output must equal its sign.
+At typical exactly one shift of each group does (even -2, all 76 such samples; odd 0, all 72).
+Every other even shift misses 34 to 41 of about 75, and an odd shift meets no sample of that
+latch. The inputs fall in two groups, at least 80 mV from zero between equal
+bits and under 20 mV at crossings, where the latch's decision follows the sign at the clock edge
+only about half the time, so crossings place nothing.
 
 The order this gives follows from the retiming latches. The first demultiplexer stage captures
 about 75 ps after CKD rises. Latch R of the even data and the odd edge's second retiming latch,

@@ -479,7 +479,7 @@ module lane_model (
     if (!$value$plusargs("detail=%s", detail_path)) detail_path = "";
     // At 11 the last bit of a capture is decided 2131 ps before the logic's clock edge at PI code
     // 59 of the typical parameters, where the transistor lane printed an output_latency_ps of
-    // 2079 at typical with its codes (lane bench, dfe extracted).
+    // 2079 with the same code (`make lane` at typical on commit d76a6b4, dfe extracted).
     if (!$value$plusargs("rotation=%d", rotation)) rotation = 11;
     // the pattern starts with the first UI dumped, as the lane bench's transmitter starts its run
     start_at_dump = $test$plusargs("pattern_at_dump");

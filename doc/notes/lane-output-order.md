@@ -48,3 +48,13 @@ before the logic's clock edge, where the lane at typical printed 2079 ps.
 On the same recorded outputs the mended logic locked and counted 0 errors in 192 bits, and its
 146 votes (all early) equalled the lane bench's on every capture. The logic bench passed all 8
 cases.
+
+## Start states in the logic bench
+
+The dividers' start state sets the word boundary, which the model takes as +rotation. On the
+typical parameters (tests/cases/model/typical.params) and commit d76a6b4, the bringup case
+reached track at every rotation from 0 to 15, between 4.32 and 8.87 us after reset, with 0 PRBS
+errors. The train case with TIMEOUT_ADAPT at 20 us (`vistap_bench +case=train +rotation=N
++timeout_adapt=6250 +k=6`) settled between 4.37 and 5.40 us at 15 rotations and at 9.49 us at
+rotation 15, inside the specification's 10 us with 0.5 us to spare. The model bench trains at
+rotation 11 alone, so its settling time holds for that word boundary.

@@ -73,42 +73,40 @@ gives the supplies, bias lines, signal levels and timing plan.
 The lane's figures come from the transistor lane with the dfe block extracted from its layout and
 every other block from its schematic, and the training figures from the real-number model with
 parameters characterised on the same netlists at the same corner. All were printed by the CI run
-of 2026-12-21 (`bash .ci/run` on a clean clone of commit 70bdb48 with an empty HOME, 35.2 minutes;
-it stopped at the failure below before printing its CPU minutes), in the bench named in each
-table. Its `signoff run signoff/dfe.toml`
-ended SIGNOFF PASS. Its `signoff run signoff/vistap.toml` met every row that it met before (36 of
-48 items, with everything that failed listed in `signoff/pending`) but ended SIGNOFF FAIL: the
-build of the fault dt_tap_polarity broke, because two layout runs at once collided in the kit's
-PCell library (doc/notes/layout-parallel-builds.md), and a fault whose build fails is not caught.
-The CI run of commit 27e4328, which mends it, printed the same figures apart from the CPU times
-(lane bench 24.0, 27.7, 27.0 and 27.7 minutes) and ended SIGNOFF OPEN with all four faults caught,
-in 54.8 minutes and 286.5 CPU minutes, against the 30 minutes that CI aims at, because every
-bench that holds the dfe now simulates its extraction. 26 of the specification's 38 binding rows
-are met, every one of the project's own rows, and the drawn block's own row.
+of 2026-12-21 (`bash .ci/run` on a clean clone of commit e840bb0 with an empty HOME, 46.5 minutes
+and 233.6 CPU minutes on 8 cores with nothing else running), in the bench named in each table.
+Its `signoff run signoff/dfe.toml` ended SIGNOFF PASS. Its `signoff run signoff/vistap.toml`
+passed 39 of its 51 items, caught all three of its faults and ended SIGNOFF OPEN, with everything
+that failed listed in `signoff/pending`. CI aims at 30 minutes, and every bench that holds the
+dfe simulates its extraction. 26 of the specification's 38 binding rows are met, every one of
+the project's own rows, and the drawn block's own row.
 
 The lane, pads to the 64 outputs, at each corner with the codes that the logic found on the model
 (lane bench, schematic with the dfe extracted from its layout; the model's figures in it are the
-model's):
+model's, and the logic's come from the RTL in Icarus on the lane's recorded outputs):
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
 | PRBS7 errors at 10 Gb/s, in bits compared | 0, 288 | 0, 288 | 0, 288 | 0, 288 | 0 in at least 254 |
-| eye height at the data latch inputs | 164.0 mVppd | 156.2 | 177.3 | 164.4 | at least 50 |
-| model eye height, same bits and codes | 166.4 mVppd | 155.5 | 176.1 | 178.8 |  |
-| model eye against the lane's | 1.45 % | 0.50 | 0.67 | 8.74 | at most 20 |
-| edge decisions unlike the model's: at crossings, between equal bits, of compared | 77, 0, 315 | 74, 0, 315 | 77, 0, 315 | 76, 0, 315 |  |
-| energy, every supply and clock buffer | 12.92 pJ/bit | 11.70 | 11.42 | 14.39 | at most 14 at typical |
-| vcc and vdd current | 50.6, 2.1 mA | 48.4, 1.7 | 47.3, 1.5 | 53.4, 2.9 |  |
-| edge samples against their equal neighbours, wrong of checked | 0, 161 | 0, 161 | 0, 161 | 0, 161 |  |
+| the logic's PRBS7 checker on the 64 outputs: errors, in bits checked | 0, 192 | 0, 192 | 0, 192 | 0, 192 | 0 in at least 128 |
+| the logic's phase detector: early and late votes, captures unlike the lane's reading | 146, 0, 0 | 146, 0, 0 | 146, 0, 0 | 146, 0, 0 | 0 unlike |
+| eye height at the data latch inputs | 166.9 mVppd | 153.4 | 177.3 | 168.8 | at least 50 |
+| model eye height, same bits and codes | 165.8 mVppd | 151.9 | 176.1 | 177.9 |  |
+| model eye against the lane's | 0.68 % | 0.94 | 0.67 | 5.36 | at most 20 |
+| edge decisions unlike the model's: at crossings, between equal bits, of compared | 78, 0, 316 | 78, 0, 316 | 78, 0, 316 | 79, 0, 316 |  |
+| energy, every supply and clock buffer | 12.91 pJ/bit | 11.70 | 11.42 | 14.42 | at most 14 at typical |
+| vcc and vdd current | 50.6, 2.1 mA | 48.4, 1.7 | 47.3, 1.5 | 53.5, 2.9 |  |
+| edge samples against their equal neighbours, wrong of checked | 0, 162 | 0, 162 | 0, 162 | 0, 162 |  |
 | pulse at the latch D input: main, first post-cursor | 188.0, 36.7 mV | 179.3, 34.3 | 202.8, 37.8 | 198.4, 43.7 |  |
-| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 5, 19, 7, 59 | 25, 5, 11, 7, 57 | 24, 6, 13, 6, 58 | 9, 6, 24, 7, 62 |  |
+| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 5, 17, 6, 59 | 25, 5, 11, 7, 56 | 24, 6, 13, 6, 58 | 9, 6, 23, 7, 62 |  |
 | k of the data-tap correction, in 1/32 | 7 | 11 | 12 | 5 |  |
-| first CML demultiplexer stage, worst setup and hold | 61.4, 34.7 ps | 73.9, 19.8 | 68.4, 26.7 | 50.0, 47.0 | 20 ps in the plan |
-| second stage, worst setup and hold | 219.3, 179.2 ps | 226.0, 171.7 | 219.7, 178.0 | 214.5, 184.6 | 20 ps in the plan |
-| 20-80% edges of CKD, CKE, CK2, CK4 | 19.5, 19.3, 19.8, 18.7 ps | 24.1, 24.0, 24.5, 24.7 | 20.6, 20.7, 19.6, 19.5 | 15.8, 15.6, 15.5, 15.2 | 25 ps in the plan |
+| first CML demultiplexer stage, worst setup and hold | 61.4, 34.7 ps | 73.5, 19.8 | 68.4, 26.7 | 50.0, 47.0 | 20 ps in the plan |
+| second stage, worst setup and hold | 219.3, 179.2 ps | 226.0, 171.6 | 219.7, 178.0 | 214.5, 184.6 | 20 ps in the plan |
+| 20-80% edges of CKD, CKE, CK2, CK4 | 19.5, 19.3, 19.8, 18.7 ps | 23.9, 24.2, 24.4, 24.8 | 20.6, 20.7, 19.6, 19.5 | 15.8, 15.6, 15.5, 15.2 | 25 ps in the plan |
 | 64 outputs change after CK312 falls | 234, 325 ps | 316, 389 | 316, 379 | 159, 343 |  |
+| a capture's last bit, latch decision to the CK312 edge that takes it | 2079 ps | 2354 | 2381 | 1890 |  |
 | highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.225 | 1.311 | at most 1.32 |
-| CPU time: characterisation, whole lane bench | 11.4, 23.1 min | 12.8, 27.1 | 12.4, 26.6 | 11.9, 26.7 | 4 and 15 in the plan |
+| CPU time: characterisation, whole lane bench | 8.2, 18.9 min | 9.9, 22.8 | 8.8, 21.7 | 8.8, 22.6 | 4 and 15 in the plan |
 
 A PI code is a sampling phase only against the bench's phase between clocks and data, which
 "Lane bench" below gives, so the PI codes in this table hold for that phase alone.
@@ -118,25 +116,30 @@ parameters characterised on the extracted dfe):
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| settling from reset | 6.22 us | 4.89 | 4.78 | 6.42 | at most 10 |
-| CDR lock from reset | 0.89 us | 1.09 | 1.09 | 0.89 | 3 in the plan |
+| settling from reset | 5.30 us | 4.99 | 4.89 | 6.01 | at most 10 |
+| CDR lock from reset | 1.09 us | 1.09 | 1.09 | 0.89 | 3 in the plan |
 | adapted code moves on a 1010 clock pattern | 0 | 0 | 0 | 0 | 0 |
-| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.6 UIpp | 0.5 | 0.6 | 0.6 | at least 0.4 (stretch) |
-| adaptation penalty | 2.8 % | 4.7 | 4.9 | 0.0 | 10 in the plan |
-| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 5, 1, 19, 7, 59 | 25, 5, 1, 11, 7, 57 | 24, 6, 1, 13, 6, 58 | 9, 6, 2, 24, 7, 62 |  |
-| CPU time of the model bench | 11.6 min | 13.2 | 12.3 | 12.6 | 5 in the plan |
+| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.5 UIpp | 0.5 | 0.5 | 0.6 | at least 0.4 (stretch) |
+| adaptation penalty | 2.8 % | 6.0 | 4.9 | 0.0 | 10 in the plan |
+| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 5, 1, 17, 6, 59 | 25, 5, 1, 11, 7, 56 | 24, 6, 1, 13, 6, 58 | 9, 6, 2, 23, 7, 62 |  |
+| CPU time of the model bench | 8.4 min | 9.7 | 8.9 | 9.0 | 5 in the plan |
 
 The jitter tolerance is an estimate at a BER of 1e-12 from the worst sampling margin over ten
 10 MHz periods, with 1 ps of random jitter and 1 mV of latch noise, both assumed, as Gaussian
 tails; it gates nothing. The logic bench (eight cases, no corners) reported 0 failures, and the
-reset bench 0 unknown bits of 231 checked.
+reset bench 0 unknown bits of 231 checked. The model hands the logic its decisions in the lane's
+own output order with its word boundary at rotation 11, which puts a capture's last bit 2131 ps
+before the logic's clock edge at typical, near the lane's 2079.
 
-Edge decisions of the lane and the model disagree only at crossings, where a locked edge sample
-sits within a few millivolts of zero and a difference well under a millivolt decides it; between
-two equal bits they agree everywhere. The energy row holds at typical only, and fast_cold's 14.39
-pJ/bit is printed for information. At fast_cold the adaptation ended on the best DT code of the
-sweep, so the penalty is 0.0%, and the model's eye there is 8.7% above the lane's, against 2.4%
-on the schematic.
+Edge decisions of the lane and the model disagree only at crossings. With the codes found on the
+model, every edge sample of the transistor lane at a crossing votes early at every corner (146 of
+146 in the logic, and the same in the lane bench's own reading), where the model's split about
+evenly, so the lane's data clock sits earlier against its crossings than the model's. The lane
+bench runs the lane at fixed codes, and its CDR would step that phase later. Between two equal
+bits the lane and the model agree everywhere. The energy row holds at typical only, and
+fast_cold's 14.42 pJ/bit is printed for information. At fast_cold the adaptation ended on the
+best DT code of the sweep, so the penalty is 0.0%, and the model's eye there is 5.4% above the
+lane's.
 
 The block benches at the same corners (same CI run; taps, dt_loop and power_up on the extracted
 dfe, the others on schematics; worst over the four unless a corner is named):
@@ -160,16 +163,16 @@ dfe, the others on schematics; worst over the four unless a corner is named):
 The drawn dfe moved the DT loop by 5 to 10 ps (51.0, 77.9, 55.9 and 37.9 ps on the schematic),
 and slow_hot keeps 2.5 ps of its 90 (doc/design_review.rst, L5). Simulating the extraction (506
 MOS where the schematic has 75 instances, and 1655 coupling capacitors) took the characterisation
-from 3.5 to 3.9 CPU minutes to 11.4 to 12.8, and the lane bench from 13.6 to 16.1 to 23.1 to
-27.1, against the plan's 4 and 15; both stand in `signoff/pending`, and doc/notes/lane-cpu-time.md
-has the measurements. The largest interpolator step at fast_cold sits on its limit (5.00 ps,
+from 3.5 to 3.9 CPU minutes to 8.2 to 9.9 in this run, and the lane bench from 13.6 to 16.1 to
+18.9 to 22.8, against the plan's 4 and 15; both stand in `signoff/pending`, and
+doc/notes/lane-cpu-time.md has the measurements. The largest interpolator step at fast_cold sits on its limit (5.00 ps,
 met). The slow_hot hold margin of the first demultiplexer stage is 0.2 ps under the plan's 20 ps,
 and the miss stands in `signoff/pending`. The zero-code tap rows print a few tenths of a
 millivolt, which the taps bench declares as printed so that signoff does not take them for a
 wrong unit.
 
 The eye at the typical corner is in `doc/plots/eye_typical.png` (drawn by benches/plot_eye.py, as
-`make eye-plot` does, from the typical lane run of the same CI run), the channel's loss and pulse
+`make eye-plot` does, from the typical lane run of the CI run of e840bb0), the channel's loss and pulse
 in `doc/plots/channel_loss.png`, and the dfe's layout in `doc/plots/dfe_layout.png`. The training
 trace in `doc/plots/training_typical.png` and the model's bathtub in
 `doc/plots/bathtub_typical.png` come from the committed typical parameters
@@ -190,7 +193,7 @@ kit's antenna deck in CI, and `make layout-plot` draws the plot above. In `signo
 the dfe has its layout key, so the taps, dt_loop and power_up decks and the characterisation,
 model and lane benches simulate its extraction, with every other block from its schematic.
 
-In the CI run of commit 70bdb48 the block (218 x 169 um) passed DRC, matched LVS and printed the
+In the CI run of commit e840bb0 the block (218 x 169 um) passed DRC, matched LVS and printed the
 DT tap at code 31 at 160.8, 162.8, 155.5 and 157.0 mVppd at typical, slow_hot, slow_cold and
 fast_cold (`dfe_dt_tap_full_scale`, 150 to 200), and the layout fault failed LVS:
 `signoff run signoff/dfe.toml` ended SIGNOFF PASS.

@@ -43,6 +43,14 @@ def capture_lines(words):
     return [f"{sum(int(bit) << k for k, bit in enumerate(row)):016x}" for row in _captures(words)]
 
 
+def capture_bits(line):
+    """The 64 output bits of one line that capture_lines wrote; ValueError if it is not one."""
+    if not re.fullmatch(r"[0-9a-fA-F]{16}", line):
+        raise ValueError("not a 16-digit hex capture")
+    value = int(line, 16)
+    return [(value >> k) & 1 for k in range(OUTPUTS)]
+
+
 def parse(stdout, count):
     """Figures and per-capture votes of a finished run: {figures}, {capture: (early, late, data bits)}."""
     figures = {}

@@ -228,8 +228,8 @@ def read_outputs(words, bits, inputs):
     """Errors against the bits sent, and the lane's data and edge decisions read from its captures.
 
     inputs are the edge latch inputs (edge_inputs), which place the edge outputs. The reading
-    holds the captures, the data bits and the edge sample after each, both by the index of the
-    bit sent, and the first bit of every capture.
+    holds the captures and those inputs, the data bits and the edge sample after each, both by
+    the index of the bit sent, and the first bit of every capture.
     """
     orders = data_orders()
     errors, compared, order_index, offset = compare.align(words[:, :32], bits, orders, MAX_LATENCY)
@@ -241,7 +241,7 @@ def read_outputs(words, bits, inputs):
     shifts = edge_shifts(words, order, offset, inputs)
     edge_violations, edge_checked, edges = edge_check(words, order, offset, serial, shifts, with_edges=True)
     figures = {"errors": errors, "bits": compared, "edge_errors": edge_violations, "edge_bits_checked": edge_checked}
-    reading = {"words": words, "serial": serial, "edges": edges,
+    reading = {"words": words, "serial": serial, "edges": edges, "inputs": inputs,
                "starts": [c * 32 - offset for c in range(words.shape[0])]}
     note = (f"alignment: data order {order_index}, offset {offset} bits; edge columns shifted "
             f"{shifts[0]} (even) and {shifts[16]} (odd) bits from their data columns")
@@ -252,9 +252,7 @@ def measure_lane(raw, corner, bits, peak_delay, devices):
     """The lane's figures and notes, its data latch inputs by bit, and its reading of the outputs."""
     t = raw.time
     rising, falling, words, changes = output_words(raw, corner.vdd)
-    inputs = edge_inputs(raw, peak_delay)
-    figures, reading, alignment = read_outputs(words, bits, inputs)
-    reading["inputs"] = inputs
+    figures, reading, alignment = read_outputs(words, bits, edge_inputs(raw, peak_delay))
 
     # eye at the latch D inputs at the sampling instants
     ckd = raw.vector("v(xlane.ckdp)") - raw.vector("v(xlane.ckdn)")
@@ -353,9 +351,8 @@ def read_recorded(path):
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split("#", 1)[0].split()
         try:
-            if fields and fields[0] == "capture" and len(fields) == 2 and len(fields[1]) == 16:
-                value = int(fields[1], 16)
-                rows.append([(value >> k) & 1 for k in range(64)])
+            if fields and fields[0] == "capture" and len(fields) == 2:
+                rows.append(join.capture_bits(fields[1]))
             elif fields and fields[0] == "edge" and len(fields) == 4 and fields[1] in inputs:
                 index = int(fields[2])
                 if index in inputs[fields[1]]:

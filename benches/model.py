@@ -25,7 +25,6 @@ from measure import MeasureError  # noqa: E402
 JTOL_MHZ = 10.0
 JTOL_AMPLITUDES = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0)
 CK312_US = 3.2e-3
-ADAPT_TIMEOUT_ERROR = 5
 # Eyes of the fixed case, past the first lines of its dump, while the IIR tap settles on the codes
 FIXED_RUN_UI = 2048
 FIXED_SKIP_UI = 128
@@ -94,6 +93,28 @@ def jitter_tolerance(params_path, folder, k, noise_mv, rj_ps, log):
     return passed, None
 
 
+def start_states(params_path, folder, k, log):
+    """Figures of training from every start state and offset sample."""
+    starts = bench_runs.start_states(params_path, folder, k)
+    worst = max(starts, key=lambda start: start["settle_us"])
+    settles = sorted(start["settle_us"] for start in starts)
+    unsettled = [start for start in starts if not start["settled"]]
+    failed = [start for start in starts if not start["shipped_track"]]
+    timeouts = [start for start in failed if start["shipped_error"] == bench_runs.ADAPT_TIMEOUT_ERROR]
+    seeds = sorted({start["seed"] for start in starts})
+    log(f"model: start states: {len(starts)} trainings from reset over rotations 0 to 15 and seeds "
+        f"{', '.join(str(seed) for seed in seeds)}; settling median {settles[len(settles) // 2]:.4g} us, worst "
+        f"{worst['settle_us']:.4g} us at rotation {worst['rotation']}, seed {worst['seed']}"
+        + (f", {len(unsettled)} cut off by the adapt time-out (lower bounds)" if unsettled else ""))
+    codes = sorted({start["codes"] for start in starts})
+    log(f"model: start states: codes DT adapted, IIR, TAU settled at: {'; '.join(' '.join(map(str, c)) for c in codes)}")
+    for start in failed:
+        log(f"model: start states: shipped bring-up at rotation {start['rotation']}, seed {start['seed']} ended "
+            f"without track, error {start['shipped_error']}")
+    return {"start_settle_worst_us": worst["settle_us"], "start_bringup_failures": len(failed),
+            "start_adapt_timeouts": len(timeouts)}
+
+
 def print_codes(codes):
     print(f"tcode = {codes['tcode']}")
     for name in ("dt", "dt_adapted", "iir", "tau", "pi_data"):
@@ -112,7 +133,7 @@ def unsettled(corner, trained, codes, failure, characterised, start):
     when the sequencer gave up, so that instant is printed as settle_us, a lower bound. Every
     figure that needs settled codes is left unmeasured, and its row fails for want of it.
     """
-    if int(trained.get("error", -1)) != ADAPT_TIMEOUT_ERROR or "bringup_end_us" not in trained:
+    if int(trained.get("error", -1)) != bench_runs.ADAPT_TIMEOUT_ERROR or "bringup_end_us" not in trained:
         print(f"model: {failure}".replace("=", " "), file=sys.stderr)
         return 1
     ended = trained["bringup_end_us"]
@@ -121,7 +142,7 @@ def unsettled(corner, trained, codes, failure, characterised, start):
     print(f"model: adaptation did not settle: the sequencer gave up at {ended:.4g} us with the adapt time-out, "
           f"so settle_us is printed as that instant, a lower bound ({failure})".replace("=", " "))
     print("model: not measured, as no settled codes exist: clock_pattern_moves, jtol_10mhz_uipp, "
-          "adaptation_penalty_pct")
+          "adaptation_penalty_pct, and the start states (start_settle_worst_us, start_bringup_failures)")
     print_codes(codes)
     print(f"settle_us = {ended:.6g}")
     print_cpu(characterised, start)
@@ -173,6 +194,7 @@ def main():
                 print(f"model: jitter tolerance at least {passed:g} UIpp, the largest amplitude run")
 
         printed.update(adaptation_penalty(params_path, folder, codes))
+        printed.update(start_states(params_path, folder, k, print))
     except (MeasureError, params.ParamsError, bench_runs.RunError, BenchError) as error:
         print(f"model: {error}".replace("=", " "), file=sys.stderr)
         return 1

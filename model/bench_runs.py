@@ -191,3 +191,43 @@ def train_verdict(params_path, folder, k, plusargs=(), name="train", bench=None)
     for code in TRAINED_CODES:
         figures[code] = int(figures[code])
     return figures, failure
+
+
+# Start states
+
+# The dividers can come up in any of 16 states, each putting the word boundary on another stream
+# sample (the model's +rotation), and every die has its own latch offsets (the model's +seed).
+START_ROTATIONS = tuple(range(16))
+START_SEEDS = (1, 2, 3)
+ADAPT_TIMEOUT_ERROR = 5
+# PRBS run after track in the start-state runs, which need only the bring-up
+START_RUN_US = 0.2
+
+
+def start_states(params_path, folder, k, seeds=START_SEEDS, rotations=START_ROTATIONS, bench=None):
+    """Two bring-ups from reset at every start state and offset sample: training as train runs it,
+    for the settling, and the shipped bring-up (the registers' reset values, K left at its reset
+    value), for how it ends. A training cut off by the adapt time-out gives that instant as its
+    settling, a lower bound. Returns one dict per start.
+    """
+    starts = []
+    for seed in seeds:
+        for rotation in rotations:
+            where = [f"+seed={seed}", f"+rotation={rotation}", f"+run_us={START_RUN_US:g}"]
+            name = f"start_s{seed}_r{rotation}"
+            trained, failure = train_verdict(params_path, folder, k, where, name=name, bench=bench)
+            if failure is None and "settle_us" in trained:
+                settle_us, settled = trained["settle_us"], True
+            elif int(trained.get("error", -1)) == ADAPT_TIMEOUT_ERROR and "bringup_end_us" in trained:
+                settle_us, settled = trained["bringup_end_us"], False
+            else:
+                raise RunError(failure or f"{name}: the bring-up reached track but printed no settle_us")
+            shipped, shipped_failure = run_case_verdict("train", params_path, folder, where,
+                                                        name=f"shipped_s{seed}_r{rotation}", bench=bench)
+            if "error" not in shipped:
+                raise RunError(f"shipped_s{seed}_r{rotation}: the case printed no error")
+            starts.append({"seed": seed, "rotation": rotation, "settle_us": settle_us, "settled": settled,
+                           "codes": tuple(trained[code] for code in ("dt_adapted", "iir", "tau")),
+                           "shipped_track": shipped_failure is None, "shipped_error": int(shipped["error"])})
+    return starts
+

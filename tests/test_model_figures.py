@@ -147,3 +147,54 @@ def test_training_adds_the_long_adapt_time_out(tmp_path):
     assert failure is None and figures["iir"] == 3
     log = (tmp_path / "train.log").read_text()
     assert "+timeout_adapt=6250" in log and "+k=6" in log
+
+
+START_BENCH = r"""#!/bin/sh
+# trains when +k is given; the training at rotation 3 and the shipped bring-up at rotation 1 time out
+case "$*" in
+  *+k=*) trained=1 ;;
+  *) trained=0 ;;
+esac
+case "$*" in
+  *+rotation=3\ *) late=1 ;;
+  *) late=0 ;;
+esac
+case "$*" in
+  *+rotation=1\ *) stuck=1 ;;
+  *) stuck=0 ;;
+esac
+for code in tcode dt dt_adapted iir tau pi_data; do echo "$code = 4"; done
+if [ $trained = 1 ] && [ $late = 1 ]; then
+  echo "bringup_end_us = 21.2"; echo "error = 5"; echo "case train: fail: bring-up returned 5 (adapt time-out)"; exit 1
+fi
+if [ $trained = 0 ] && [ $stuck = 1 ]; then
+  echo "bringup_end_us = 9.3"; echo "error = 5"; echo "case train: fail: bring-up returned 5 (adapt time-out)"; exit 1
+fi
+echo "settle_us = 5.5"; echo "error = 0"; echo "case train: pass"
+"""
+
+
+def test_start_states_keep_a_cut_off_training_as_a_lower_bound(tmp_path):
+    bench = tmp_path / "bench"
+    bench.write_text(START_BENCH)
+    bench.chmod(0o755)
+    starts = bench_runs.start_states(tmp_path / "p.params", tmp_path, 6, seeds=(1, 2), rotations=range(4),
+                                     bench=bench)
+    assert len(starts) == 8
+    late = [start for start in starts if not start["settled"]]
+    assert [(start["seed"], start["rotation"], start["settle_us"]) for start in late] == [(1, 3, 21.2), (2, 3, 21.2)]
+    stuck = [start for start in starts if not start["shipped_track"]]
+    assert [(start["rotation"], start["shipped_error"]) for start in stuck] == [(1, 5), (1, 5)]
+    # the shipped bring-up writes neither K nor the long time-out
+    shipped = (tmp_path / "shipped_s2_r1.log").read_text().splitlines()[0]
+    assert "+seed=2" in shipped and "+rotation=1" in shipped and "+k=" not in shipped and "timeout_adapt" not in shipped
+    assert "+k=6" in (tmp_path / "start_s2_r1.log").read_text()
+
+
+def test_start_states_fail_on_a_training_that_ends_otherwise(tmp_path):
+    bench = tmp_path / "bench"
+    bench.write_text("#!/bin/sh\nfor code in tcode dt dt_adapted iir tau pi_data; do echo \"$code = 4\"; done\n"
+                     "echo 'error = 4'\necho 'case train: fail: bring-up returned 4 (lock time-out)'\nexit 1\n")
+    bench.chmod(0o755)
+    with pytest.raises(bench_runs.RunError, match="lock time-out"):
+        bench_runs.start_states(tmp_path / "p.params", tmp_path, 6, seeds=(1,), rotations=(0,), bench=bench)

@@ -167,7 +167,7 @@ def worst_margin(bits, values, offsets, slopes, noise_mv, rj_ps):
 
 TRAINED_CODES = ("tcode", "dt", "dt_adapted", "iir", "tau", "pi_data")
 # TIMEOUT_ADAPT while training, in CK312 cycles: 20 us, twice the specification's settling limit.
-# The sequencer would give up adapting 8 us after adapt begins; the longer time-out lets a slow
+# The sequencer would give up adapting 10 us after adapt begins; the longer time-out lets a slow
 # settling be measured instead of cut off.
 TRAIN_TIMEOUT_ADAPT_CYCLES = 6250
 

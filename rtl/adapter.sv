@@ -1,6 +1,6 @@
 // Edge-based adaptation of the DT amplitude, the IIR amplitude and the IIR time constant. On every
 // transition the edge sample between its two bits is compared with an earlier decision (d[n-2] for
-// DT, d[n-3] for IIR, d[n-5] for the time constant), and agreement means that the feedback from it
+// DT, d[n-3] for IIR, d[n-7] for the time constant), and agreement means that the feedback from it
 // is too weak. The signs are summed over a window, and a window's sum commits one code step only
 // past the dead zone, and only once the window after it has also qualified, so a window in which
 // a clock pattern or a long run begins is never committed. The time constant moves only while the
@@ -8,6 +8,7 @@
 // short checks in which the adapter lifts it.
 module adapter #(
   parameter int         SUM_WIDTH = 12,
+  parameter logic [4:0] IIR_RESET = 5'd12,
   parameter logic [2:0] TAU_RESET = 3'd3
 ) (
   input  logic        clk,
@@ -52,9 +53,11 @@ module adapter #(
   localparam logic [5:0] CHECK_PERIOD = 6'd32;
   localparam logic [1:0] CHECK_WINDOWS = 2'd3;
 
-  // capture
-  logic [63:0] q_r;
-  logic [4:0]  data_history;
+  // capture, with the decisions back to the longest lag
+  localparam int HISTORY = 7;
+
+  logic [63:0]        q_r;
+  logic [HISTORY-1:0] data_history;
   logic        last_edge;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -64,19 +67,19 @@ module adapter #(
       last_edge    <= 1'b0;
     end else begin
       q_r          <= q;
-      data_history <= q_r[31:27];
+      data_history <= q_r[31:32-HISTORY];
       last_edge    <= q_r[63];
     end
   end
 
-  // bits[n + 5] is d[n]; edges[n] lies between d[n-1] and d[n]
-  logic [36:0] bits;
-  logic [31:0] edges;
-  logic [31:0] transition;
+  // bits[n + HISTORY] is d[n]; edges[n] lies between d[n-1] and d[n]
+  logic [31+HISTORY:0] bits;
+  logic [31:0]         edges;
+  logic [31:0]         transition;
 
   assign bits       = {q_r[31:0], data_history};
   assign edges      = {q_r[62:32], last_edge};
-  assign transition = bits[35:4] ^ bits[36:5];
+  assign transition = bits[30+HISTORY:HISTORY-1] ^ bits[31+HISTORY:HISTORY];
 
   function automatic logic [5:0] count_ones(input logic [31:0] vector);
     count_ones = '0;
@@ -206,21 +209,23 @@ module adapter #(
   assign classes_met = &rule_qualified;
 
   for (genvar r = 0; r < RULES; r++) begin : rule
-    localparam int         LAG       = (r == DT) ? 2 : (r == IIR) ? 3 : 5;
+    // The time constant is read at d[n-7], where the IIR response at a fixed code grows with
+    // TAUCODE. At d[n-5] it hardly moves, and at d[n-8] PRBS7 aliases d[n-6]: on every PRBS7
+    // transition d[n-8] is the inverse of d[n-6].
+    localparam int         LAG       = (r == DT) ? 2 : (r == IIR) ? 3 : 7;
     localparam int         WIDTH     = (r == TAU) ? 3 : 5;
     localparam logic [WIDTH-1:0] TOP   = '1;
-    localparam logic [WIDTH-1:0] RESET = (r == TAU) ? WIDTH'(TAU_RESET) : '0;
+    localparam logic [WIDTH-1:0] RESET = (r == TAU) ? WIDTH'(TAU_RESET) : (r == IIR) ? WIDTH'(IIR_RESET) : '0;
     localparam bit         AMPLITUDE = r != TAU;
     // the DT rule stops once settled, because the correction on top of it would pull it back
     localparam bit         STOPS     = r == DT;
-    // At a fixed IIR code the time constant hardly moves the far tail at the edge, so an IIR
-    // amplitude still short of its balance would drive it to its end. It therefore waits for a
-    // window in which the IIR rule sits inside its dead zone.
+    // An IIR amplitude short of its balance also shows at d[n-7], and would drive the time
+    // constant to its end, so the time constant waits for a window in which the IIR rule sits
+    // inside its dead zone.
     localparam bit         WAITS     = r == TAU;
-    // One DT step moves the edge sample by a third of its spread, one IIR step by a small part of
-    // it and the far tail less again, so the dead zone is halved for IIR and quartered for the
-    // time constant.
-    localparam int         DEAD_SHIFT = (r == DT) ? 0 : (r == IIR) ? 1 : 2;
+    // One DT step moves the edge sample by a third of its spread and one IIR or time-constant
+    // step by a small part of it, so the dead zone is halved for both.
+    localparam int         DEAD_SHIFT = (r == DT) ? 0 : 1;
 
     logic [31:0] reference;
     logic [5:0]  agree_count;
@@ -228,7 +233,7 @@ module adapter #(
     logic [5:0]  differ_count;
     logic signed [7:0] cycle_sum;
 
-    assign reference = bits[36-LAG:5-LAG];
+    assign reference = bits[31+HISTORY-LAG:HISTORY-LAG];
 
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) begin
@@ -236,7 +241,7 @@ module adapter #(
         same_count  <= '0;
       end else begin
         agree_count <= count_ones(transition & ~(edges ^ reference));
-        same_count  <= count_ones(transition & ~(reference ^ bits[36:5]));
+        same_count  <= count_ones(transition & ~(reference ^ bits[31+HISTORY:HISTORY]));
       end
     end
 
@@ -296,25 +301,32 @@ module adapter #(
       assign restart        = 1'b0;
     end
 
-    // A step back against the last one needs twice the dead zone. Without this hysteresis a rule
-    // whose LSB spans more than twice its dead zone dithers about its balance and never settles.
-    logic signed [SUM_WIDTH-1:0] threshold, up_threshold, down_threshold;
+    // A step back against the last one needs twice the dead zone, and a sum larger than the one
+    // that made the last single step, so a rule whose balance lies between two codes settles on
+    // the nearer one. Without this a rule whose LSB spans more than twice its dead zone dithers
+    // about its balance and never settles (the DT rule at fast_cold spans four).
+    logic signed [SUM_WIDTH-1:0] threshold, back_threshold, up_threshold, down_threshold;
+    logic signed [SUM_WIDTH-1:0] last_size;
     logic                        last_up, last_down;
 
     assign threshold      = SUM_WIDTH'($signed({1'b0, dead_zone >> DEAD_SHIFT}));
-    assign up_threshold   = last_down ? threshold <<< 1 : threshold;
-    assign down_threshold = last_up ? threshold <<< 1 : threshold;
+    assign back_threshold = (last_size > (threshold <<< 1)) ? last_size : threshold <<< 1;
+    assign up_threshold   = last_down ? back_threshold : threshold;
+    assign down_threshold = last_up ? back_threshold : threshold;
     assign push_up        = held_sum > up_threshold;
     assign push_down      = held_sum < -down_threshold;
 
-    // far from its balance an amplitude rule takes two codes a step, which keeps settling short
+    // Far from its balance an amplitude rule takes two codes a step, which keeps settling short.
+    // A step back is always a single one, because two codes back and forth can straddle the
+    // balance for ever.
     logic signed [SUM_WIDTH-1:0] far_threshold;
-    logic                        far;
+    logic                        far, back;
     logic [WIDTH-1:0]            stride;
 
     assign far_threshold = threshold <<< 2;
     assign far           = AMPLITUDE && (held_sum > far_threshold || held_sum < -far_threshold);
-    assign stride        = (far && (push_up ? code < TOP - WIDTH'(1) : code > WIDTH'(1))) ? WIDTH'(2) : WIDTH'(1);
+    assign back          = push_up ? last_down : last_up;
+    assign stride        = (far && !back && (push_up ? code < TOP - WIDTH'(1) : code > WIDTH'(1))) ? WIDTH'(2) : WIDTH'(1);
 
     assign decide    = window_end && qualified && held && !overridden && !restart
                        && !(STOPS && settled_here) && !(WAITS && !rule_balanced[IIR] && !override_iir);
@@ -335,11 +347,13 @@ module adapter #(
         step_here      <= 1'b0;
         last_up        <= 1'b0;
         last_down      <= 1'b0;
+        last_size      <= '0;
       end else begin
         step_here <= move_up || move_down;
         if (move_up || move_down) begin
           last_up   <= move_up;
           last_down <= move_down;
+          last_size <= (stride == WIDTH'(1)) ? ((held_sum < 0) ? -held_sum : held_sum) : '0;
         end
         if (overridden) begin
           code           <= override_value;

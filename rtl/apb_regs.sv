@@ -160,7 +160,7 @@ module apb_regs #(
       timeout_clock    <= 32'd4096;
       timeout_cal      <= 32'd1024;
       timeout_lock     <= 32'd1250;
-      timeout_adapt    <= 32'd2500;
+      timeout_adapt    <= 32'd3125;
     end else begin
       start          <= 1'b0;
       clear_counters <= 1'b0;

@@ -105,7 +105,7 @@ module vistap_logic (
     4'd0, 2'd0, 1'b1, 1'b1, 5'd0, 5'd16, 5'd0, 5'd0, 3'd0, 6'd0, 6'd11,
     CDR_GAIN_RESET[3:0], CDR_GAIN_RESET[11:8],
     ADAPT_RESET[3:0], ADAPT_RESET[15:8], ADAPT_RESET[23:16], ADAPT_RESET[31:24],
-    32'd1024, 32'd1250, 32'd2500
+    32'd1024, 32'd1250, 32'd3125
   };
 
   logic [3:0]  lane_run_request;

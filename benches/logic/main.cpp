@@ -532,7 +532,7 @@ void case_timeouts(Bench &b)
     } steps[] = {
         {VISTAP_TIMEOUT_CAL, 10, 1024, VISTAP_ERROR_CAL_TIMEOUT, "calibrate"},
         {VISTAP_TIMEOUT_LOCK, 5, 1250, VISTAP_ERROR_LOCK_TIMEOUT, "lock"},
-        {VISTAP_TIMEOUT_ADAPT, 5, 2500, VISTAP_ERROR_ADAPT_TIMEOUT, "adapt"},
+        {VISTAP_TIMEOUT_ADAPT, 5, 3125, VISTAP_ERROR_ADAPT_TIMEOUT, "adapt"},
     };
     for (const Step &step : steps) {
         vistap_reg_write(step.address, step.short_value);
@@ -617,7 +617,7 @@ void case_registers(Bench &b)
         {VISTAP_TIMEOUT_CLOCK, 0xFFFFFFFFu, 4096, "TIMEOUT_CLOCK"},
         {VISTAP_TIMEOUT_CAL, 0xFFFFFFFFu, 1024, "TIMEOUT_CAL"},
         {VISTAP_TIMEOUT_LOCK, 0xFFFFFFFFu, 1250, "TIMEOUT_LOCK"},
-        {VISTAP_TIMEOUT_ADAPT, 0xFFFFFFFFu, 2500, "TIMEOUT_ADAPT"},
+        {VISTAP_TIMEOUT_ADAPT, 0xFFFFFFFFu, 3125, "TIMEOUT_ADAPT"},
         {VISTAP_PRBS_BITS, 0xFFFFFFFFu, 0, "PRBS_BITS"},
         {VISTAP_PRBS_ERRORS, 0xFFFFFFFFu, 0, "PRBS_ERRORS"},
         {VISTAP_ADAPT_MOVES, 0xFFFFFFFFu, 0, "ADAPT_MOVES"},
@@ -634,9 +634,10 @@ void case_registers(Bench &b)
     // the lane side's codes at reset, through CODES and PI_CODES
     vistap_codes codes{};
     vistap_read_codes(&codes);
-    b.check(codes.tcode == 16 && codes.dt == 0 && codes.iir == 0 && codes.pi_data == 0 && codes.pi_edge == 16,
-            format("codes at reset: tcode %u dt %u iir %u pi %u/%u", codes.tcode, codes.dt, codes.iir,
-                   codes.pi_data, codes.pi_edge));
+    b.check(codes.tcode == 16 && codes.dt == 0 && codes.iir == 12 && codes.tau == 3 && codes.pi_data == 0 &&
+                codes.pi_edge == 16,
+            format("codes at reset: tcode %u dt %u iir %u tau %u pi %u/%u", codes.tcode, codes.dt, codes.iir,
+                   codes.tau, codes.pi_data, codes.pi_edge));
 
     // every RW field with three patterns
     const Field writable[] = {
@@ -676,7 +677,7 @@ void case_registers(Bench &b)
             "register writes did not reach the CK312 side");
     vistap_set_k(11);
     vistap_reg_write(VISTAP_OVERRIDE, 0);
-    vistap_reg_write(VISTAP_TIMEOUT_ADAPT, 2500);
+    vistap_reg_write(VISTAP_TIMEOUT_ADAPT, 3125);
     vistap_control(VISTAP_CONTROL_TRACK_ADAPT, 0);
 
     // pulse fields read as 0

@@ -98,7 +98,7 @@ and leaves a larger margin under 10 MHz jitter (note "Adaptation and the edge sa
 
 Edge-based rules cancel ISI at the edge sample, half a UI after the data sample. On every
 transition the adapter compares the edge sample with an earlier decision: d[n-2] for the DT
-amplitude, d[n-3] for the IIR amplitude and d[n-5] for the IIR time constant. Agreement means
+amplitude, d[n-3] for the IIR amplitude and d[n-7] for the IIR time constant. Agreement means
 the feedback from that decision is too weak. The signs are summed over a window of
 2^ADAPT.window_log2 CK312 cycles. A window commits a code step only when its sum is past its
 dead zone and only once the next window has also qualified, which means that both windows held
@@ -108,18 +108,27 @@ run begins is therefore never committed, even when the clock pattern starts late
 Two windows in a row that do not qualify set STATUS.frozen. A rule has settled after
 ADAPT.settle_windows qualified windows without a step, and STATUS.settled needs all three.
 
-One DT step moves the edge sample by about a third of its spread, one IIR step by far less, so
-the rules take different dead zones: ADAPT.dead_zone for DT, half of it for the IIR amplitude and
-a quarter for the time constant. A step back against a rule's last step needs twice its dead
-zone, so a rule whose balance lies between two codes settles on one of them instead of
-dithering. Far from its balance (a sum past four dead zones) an amplitude rule steps two codes
-at a time.
+One DT step moves the edge sample by about a third of its spread, one IIR or time-constant step
+by far less, so the DT rule takes ADAPT.dead_zone as its dead zone and the other two take half of
+it. A step back against a rule's last step needs twice its dead zone and a sum larger than the
+one that made the last single step. A rule whose balance lies between two codes therefore
+settles on the nearer one instead of dithering, even where one LSB moves the sum by more than
+four dead zones, as the DT code does at fast_cold. Far from its balance (a sum past four dead
+zones) an amplitude rule steps two codes at a time, but a step back is always a single code,
+because two-code steps back and forth can straddle the balance for ever. The IIR amplitude
+resets to code 12, among the codes at which the slow corners settle (9 to 14 over the model
+bench's start states), so that no corner climbs far from reset, and the time constant resets to
+TAUCODE 3.
 
-At a fixed IIR code the time constant hardly changes the far tail at the edge: on the typical
-model the d[n-5] residual changes by under 0.2 mV from TAUCODE 3 to 7. While the IIR amplitude is
-still short of its balance, d[n-5] always agrees, and a free time-constant rule runs to its
-longest code. The time constant therefore steps only on windows in which the IIR sum lies inside
-its own dead zone, so it follows the shape of the tail rather than its size.
+The time constant is read at d[n-7], 6.5 UI after its decision, where the IIR response at a
+fixed code grows with TAUCODE: on the typical model parameters committed as a test case, at IIR
+code 17, it rises from 1.6 to 2.2 mV between TAUCODE 3 and 7. At d[n-5] the response is not even
+monotonic in TAUCODE, and it moves by 0.02 mV from TAUCODE 3 to 7, too little for a rule to find
+its balance. d[n-8] cannot serve on
+PRBS7 either. Since d[n] = d[n-6] xor d[n-7], every PRBS7 transition has d[n-8] equal to the
+inverse of d[n-6], so a rule at d[n-8] reads the residual of d[n-6]. An IIR amplitude short of
+its balance shows at d[n-7] too, so the time constant steps only on windows in which the IIR sum
+lies inside its own dead zone, and it follows the shape of the tail rather than its size.
 
 The DT rule settles where the edge sample is clean, 1.5 UI after decision n-2, but the data
 sample 1 UI after it needs more DT, because the pulse falls faster between those two instants
@@ -211,7 +220,7 @@ They print figures (`name = value`) for their callers to judge. +cdr_gain=N, +ad
 +timeout_adapt=N write CDR_GAIN, ADAPT and TIMEOUT_ADAPT before the bring-up of train,
 clock_pattern, jtol and tail_change, and +switch_ns=N delays the switch to 1010 of clock_pattern
 by N ns. The model bench trains with TIMEOUT_ADAPT at 20 us, so that a slow settling is measured
-rather than cut off by the sequencer's own 8 us.
+rather than cut off by the sequencer's own 10 us.
 
 The lane bench joins the transistor lane to the logic as well: benches/join.py feeds the lane's
 recorded outputs, Q[k] on q[k], into vistap_logic in Icarus and prints the PRBS7 checker's bits and

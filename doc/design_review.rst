@@ -278,3 +278,23 @@ The transistor lane's recorded outputs were fed, each on its own input, into the
      - low
      - doc/logic.md and README corrected.
      - The documents.
+
+Training from every start state
+-------------------------------
+
+The model's training was run from each of the 16 states that the dividers can start in, with three samples of the latch offsets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Settling took up to 17 us; some shipped bring-ups timed out.
+     - high
+     - Time constant read at d[n-7], steps back to the nearer code, IIR reset 12, adapt time-out 10 us.
+     - Rows ``adaptation_settled_every_start`` and ``bringup_every_start``.

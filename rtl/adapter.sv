@@ -304,7 +304,8 @@ module adapter #(
     // A step back against the last one needs twice the dead zone, and a sum larger than the one
     // that made the last single step, so a rule whose balance lies between two codes settles on
     // the nearer one. Without this a rule whose LSB spans more than twice its dead zone dithers
-    // about its balance and never settles (the DT rule at fast_cold spans four).
+    // about its balance and never settles (the DT rule at fast_cold spans four). A step of
+    // another rule clears this memory.
     logic signed [SUM_WIDTH-1:0] threshold, back_threshold, up_threshold, down_threshold;
     logic signed [SUM_WIDTH-1:0] last_size;
     logic                        last_up, last_down;
@@ -354,6 +355,12 @@ module adapter #(
           last_up   <= move_up;
           last_down <= move_down;
           last_size <= (stride == WIDTH'(1)) ? ((held_sum < 0) ? -held_sum : held_sum) : '0;
+        end else if (|(rule_move & ~(RULES'(1) << r))) begin
+          // another rule's step has moved this one's balance, so its last step no longer tells
+          // which side of it the code lies
+          last_up   <= 1'b0;
+          last_down <= 1'b0;
+          last_size <= '0;
         end
         if (overridden) begin
           code           <= override_value;

@@ -268,7 +268,11 @@ bring-up code from the release of reset to track, and the codes it holds then ar
 
 The `model` command bench (benches/model.py) runs the same characterisation and training and
 prints the settling time, the code moves on a 1010 clock pattern, the adaptation penalty and a
-jitter tolerance estimate at 10 MHz, all figures of the model.
+jitter tolerance estimate at 10 MHz, all figures of the model. It then trains from reset 48 more
+times, at each of the 16 word boundaries that the dividers' start states give (the model's
++rotation) with the latch offsets drawn by seeds 1 to 3, and prints the worst settling. Each of
+those starts runs once more as shipped, with every register at its reset value, and the bench
+counts the bring-ups that end without reaching track.
 
 ## Logic
 
@@ -286,7 +290,7 @@ another reads the RTL in Verilator (lint), Icarus and Yosys (synthesis without l
 |---|---|---|
 | logic | the RTL, the C code and the model in Verilator, eight cases (no corners) | `failures`, `cases` (`logic_bench_failures`, `logic_bench_cases`) |
 | reset | the RTL in Icarus through both resets (no corners) | `unknown_bits`, `checked_bits` (`reset_unknown_outputs`, `reset_outputs_checked`) |
-| model | characterisation, then the logic and the model from reset, at every corner | `settle_us`, `clock_pattern_moves`, `jtol_10mhz_uipp`, `adaptation_penalty_pct` (`adaptation_settled`, `clock_pattern_frozen`, `jitter_tolerance`) |
+| model | characterisation, then the logic and the model from reset, at every corner, and from each of the dividers' 16 start states with three latch offset samples | `settle_us`, `clock_pattern_moves`, `jtol_10mhz_uipp`, `adaptation_penalty_pct`, `start_settle_worst_us`, `start_bringup_failures` (`adaptation_settled`, `clock_pattern_frozen`, `jitter_tolerance`, `adaptation_settled_every_start`, `bringup_every_start`) |
 | lane | as model, then the transistor lane with the codes found, and its outputs through the logic, at every corner | as described above (`prbs_*`, `eye_height`, `energy`, `model_eye_agreement`, `lane_lv_max`, `lane_logic_*`) |
 
 `make budget` prints the link budget from the typical model parameters (model/link_budget.py:

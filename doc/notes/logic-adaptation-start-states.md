@@ -43,20 +43,21 @@ the first was mended. A fourth came with the mends.
   on the nearer of the two codes around its balance. A step back is always a single code. A step
   of another rule clears a rule's memory of its last step, so a code that was left on one side of
   a moved balance steps back past the plain dead zone (slow_hot penalty 6.0% again).
-- The IIR amplitude starts at code 12 instead of 0. The slow corners settle at 9 to 15, fast_cold
-  at 19 to 23 (seeds 1 to 6), so the climb from reset is shorter. Before the fourth mend, over typical, slow_hot
-  and fast_cold with seeds 1 to 6, the worst settling was 7.14 us with a reset at 0, 6.22 us at 16
-  and 5.50 us at 12.
+- The IIR amplitude starts at code 12 instead of 0. The slow corners settle at 9 to 15 and
+  fast_cold at 19 to 23 (seeds 1 to 6), so the climb from reset is shorter. Before the fourth
+  mend, over typical, slow_hot and fast_cold with seeds 1 to 6, the worst settling was 7.14 us
+  with a reset at 0, 6.22 us at 16 and 5.50 us at 12.
 - TIMEOUT_ADAPT resets to 3125 cycles (10 us) instead of 2500. Adapt begins about 1 us after
   reset, so the shipped bring-up never gives up on a settling that the specification allows.
 
 ## Runs
 
-The sweeps ran the logic bench with the parameters that `make model` wrote at each corner on
-commit 5bddeeb; the first sweeps at typical used the committed test case
-`tests/cases/model/typical.params` instead. With all four mends, the 48 starts of the bench settle
-within 5.19 us (typical), 5.81 (slow_hot), 5.71 (slow_cold) and 6.32 (fast_cold), and every
-shipped bring-up reaches track. Seeds 4 to 8, which the bench does not run, settle within 7.65 us
+The sweeps ran the logic bench with the parameters that `make model` wrote at each corner (the
+characterisation does not depend on the logic); the first sweeps at typical used the committed
+test case `tests/cases/model/typical.params` instead. With all four mends, the 48 starts of the
+bench settle within 5.19 us (typical), 5.81 (slow_hot), 5.71 (slow_cold) and 6.32 (fast_cold), and
+every shipped bring-up reaches track; the model bench of the CI run of 49c1b23, on parameters
+characterised with the dfe extracted, printed the same figures. Seeds 4 to 8, which the bench does not run, settle within 7.65 us
 (fast_cold, seed 7, rotation 14) with no failed bring-up. At rotation 11 and seed 1 the
 adaptation penalty, computed as the model bench does, is 2.80% (typical), 6.02% (slow_hot), 4.93%
 (slow_cold) and 2.95% (fast_cold). The settled codes still spread over the starts (at typical,

@@ -102,8 +102,9 @@ def start_states(params_path, folder, k, log):
     failed = [start for start in starts if not start["shipped_track"]]
     timeouts = [start for start in failed if start["shipped_error"] == bench_runs.ADAPT_TIMEOUT_ERROR]
     seeds = sorted({start["seed"] for start in starts})
-    log(f"model: start states: {len(starts)} trainings from reset over rotations 0 to 15 and seeds "
-        f"{', '.join(str(seed) for seed in seeds)}; settling median {settles[len(settles) // 2]:.4g} us, worst "
+    rotations = sorted({start["rotation"] for start in starts})
+    log(f"model: start states: {len(starts)} trainings from reset over rotations {rotations[0]} to {rotations[-1]} "
+        f"and seeds {', '.join(str(seed) for seed in seeds)}; settling median {settles[len(settles) // 2]:.4g} us, worst "
         f"{worst['settle_us']:.4g} us at rotation {worst['rotation']}, seed {worst['seed']}"
         + (f", {len(unsettled)} cut off by the adapt time-out (lower bounds)" if unsettled else ""))
     codes = sorted({start["codes"] for start in starts})
@@ -133,10 +134,10 @@ def unsettled(corner, trained, codes, failure, characterised, start):
     when the sequencer gave up, so that instant is printed as settle_us, a lower bound. Every
     figure that needs settled codes is left unmeasured, and its row fails for want of it.
     """
-    if int(trained.get("error", -1)) != bench_runs.ADAPT_TIMEOUT_ERROR or "bringup_end_us" not in trained:
+    ended = bench_runs.cut_off_us(trained)
+    if ended is None:
         print(f"model: {failure}".replace("=", " "), file=sys.stderr)
         return 1
-    ended = trained["bringup_end_us"]
     print(f"model: corner {corner.name}; figures of the real-number model on blocks characterised from the "
           f"{netlist_kind(corner)}")
     print(f"model: adaptation did not settle: the sequencer gave up at {ended:.4g} us with the adapt time-out, "

@@ -204,6 +204,13 @@ ADAPT_TIMEOUT_ERROR = 5
 START_RUN_US = 0.2
 
 
+def cut_off_us(trained):
+    """The instant at which the adapt time-out cut a training off, or None where it ended otherwise."""
+    if int(trained.get("error", -1)) == ADAPT_TIMEOUT_ERROR and "bringup_end_us" in trained:
+        return trained["bringup_end_us"]
+    return None
+
+
 def start_states(params_path, folder, k, seeds=START_SEEDS, rotations=START_ROTATIONS, bench=None):
     """Two bring-ups from reset at every start state and offset sample: training as train runs it,
     for the settling, and the shipped bring-up (the registers' reset values, K left at its reset
@@ -218,8 +225,8 @@ def start_states(params_path, folder, k, seeds=START_SEEDS, rotations=START_ROTA
             trained, failure = train_verdict(params_path, folder, k, where, name=name, bench=bench)
             if failure is None and "settle_us" in trained:
                 settle_us, settled = trained["settle_us"], True
-            elif int(trained.get("error", -1)) == ADAPT_TIMEOUT_ERROR and "bringup_end_us" in trained:
-                settle_us, settled = trained["bringup_end_us"], False
+            elif (ended := cut_off_us(trained)) is not None:
+                settle_us, settled = ended, False
             else:
                 raise RunError(failure or f"{name}: the bring-up reached track but printed no settle_us")
             shipped, shipped_failure = run_case_verdict("train", params_path, folder, where,
@@ -230,4 +237,3 @@ def start_states(params_path, folder, k, seeds=START_SEEDS, rotations=START_ROTA
                            "codes": tuple(trained[code] for code in ("dt_adapted", "iir", "tau")),
                            "shipped_track": shipped_failure is None, "shipped_error": int(shipped["error"])})
     return starts
-

@@ -5,7 +5,8 @@
 // past the dead zone, and only once the window after it has also qualified, so a window in which
 // a clock pattern or a long run begins is never committed. The time constant moves only while the
 // IIR amplitude is balanced, and while the data-tap correction is applied the rules look through
-// short checks in which the adapter lifts it.
+// short checks in which the adapter lifts it. Each of the DT rule's first two reversals doubles its
+// dead zone, which ends the dithering of a code whose LSB spans several dead zones.
 module adapter #(
   parameter int         SUM_WIDTH = 12,
   parameter logic [4:0] IIR_RESET = 5'd12,
@@ -226,6 +227,12 @@ module adapter #(
     // One DT step moves the edge sample by a third of its spread and one IIR or time-constant
     // step by a small part of it, so the dead zone is halved for both.
     localparam int         DEAD_SHIFT = (r == DT) ? 0 : 1;
+    // A step of the time constant reshapes the tail and moves the IIR amplitude's balance, so it
+    // clears the IIR rule's memory of its last step. No other step clears a memory. When DT and
+    // IIR steps cleared the others' memories too, each step let the other rules step straight
+    // back across their balance, and at 105 C the three rules stepped in a cycle.
+    localparam logic [RULES-1:0] CLEARED_BY = (r == IIR) ? RULES'(1 << TAU) : '0;
+    localparam logic [1:0] REVERSALS_MAX = (r == DT) ? 2'd2 : 2'd0;
 
     logic [31:0] reference;
     logic [5:0]  agree_count;
@@ -304,28 +311,39 @@ module adapter #(
     // A step back against the last one needs twice the dead zone, and a sum larger than the one
     // that made the last single step, so a rule whose balance lies between two codes settles on
     // the nearer one. Without this a rule whose LSB spans more than twice its dead zone dithers
-    // about its balance and never settles (the DT rule at fast_cold spans four). A step of
-    // another rule clears this memory.
-    logic signed [SUM_WIDTH-1:0] threshold, back_threshold, up_threshold, down_threshold;
-    logic signed [SUM_WIDTH-1:0] last_size;
-    logic                        last_up, last_down;
+    // about its balance and never settles (the DT rule at fast_cold spans four).
+    localparam int LIMIT_WIDTH = SUM_WIDTH + 4;
 
-    assign threshold      = SUM_WIDTH'($signed({1'b0, dead_zone >> DEAD_SHIFT}));
-    assign back_threshold = (last_size > (threshold <<< 1)) ? last_size : threshold <<< 1;
+    logic signed [LIMIT_WIDTH-1:0] threshold, back_threshold, up_threshold, down_threshold;
+    logic signed [SUM_WIDTH-1:0]   last_size;
+    logic                          last_up, last_down;
+
+    // The DT sum scatters from window to window, and where one DT LSB spans several dead zones
+    // (fast transistors at 105 C) the code can still step back and forth across its balance for
+    // many windows. Each of the DT rule's first two reversals (a step against its own step
+    // before, whatever the other rules did between) therefore doubles its dead zone, which stays
+    // raised until the next start.
+    logic [1:0]                    reversals;
+    logic                          own_up, own_stepped;
+    logic signed [LIMIT_WIDTH-1:0] held_wide;
+
+    assign held_wide      = LIMIT_WIDTH'(held_sum);
+    assign threshold      = LIMIT_WIDTH'($signed({1'b0, dead_zone >> DEAD_SHIFT})) <<< reversals;
+    assign back_threshold = (LIMIT_WIDTH'(last_size) > (threshold <<< 1)) ? LIMIT_WIDTH'(last_size) : threshold <<< 1;
     assign up_threshold   = last_down ? back_threshold : threshold;
     assign down_threshold = last_up ? back_threshold : threshold;
-    assign push_up        = held_sum > up_threshold;
-    assign push_down      = held_sum < -down_threshold;
+    assign push_up        = held_wide > up_threshold;
+    assign push_down      = held_wide < -down_threshold;
 
     // Far from its balance an amplitude rule takes two codes a step, which keeps settling short.
     // A step back is always a single one, because two codes back and forth can straddle the
     // balance for ever.
-    logic signed [SUM_WIDTH-1:0] far_threshold;
-    logic                        far, back;
-    logic [WIDTH-1:0]            stride;
+    logic signed [LIMIT_WIDTH-1:0] far_threshold;
+    logic                          far, back;
+    logic [WIDTH-1:0]              stride;
 
     assign far_threshold = threshold <<< 2;
-    assign far           = AMPLITUDE && (held_sum > far_threshold || held_sum < -far_threshold);
+    assign far           = AMPLITUDE && (held_wide > far_threshold || held_wide < -far_threshold);
     assign back          = push_up ? last_down : last_up;
     assign stride        = (far && !back && (push_up ? code < TOP - WIDTH'(1) : code > WIDTH'(1))) ? WIDTH'(2) : WIDTH'(1);
 
@@ -349,15 +367,27 @@ module adapter #(
         last_up        <= 1'b0;
         last_down      <= 1'b0;
         last_size      <= '0;
+        reversals      <= '0;
+        own_up         <= 1'b0;
+        own_stepped    <= 1'b0;
       end else begin
         step_here <= move_up || move_down;
+        if (overridden) begin
+          reversals   <= '0;
+          own_stepped <= 1'b0;
+        end else if (move_up || move_down) begin
+          own_up      <= move_up;
+          own_stepped <= 1'b1;
+          if (own_stepped && own_up != move_up && reversals != REVERSALS_MAX)
+            reversals <= reversals + 2'd1;
+        end
         if (move_up || move_down) begin
           last_up   <= move_up;
           last_down <= move_down;
           last_size <= (stride == WIDTH'(1)) ? ((held_sum < 0) ? -held_sum : held_sum) : '0;
-        end else if (|(rule_move & ~(RULES'(1) << r))) begin
-          // another rule's step has moved this one's balance, so its last step no longer tells
-          // which side of it the code lies
+        end else if (|(rule_move & CLEARED_BY)) begin
+          // the time constant's step has moved this one's balance, so its last step no longer
+          // tells which side of it the code lies
           last_up   <= 1'b0;
           last_down <= 1'b0;
           last_size <= '0;

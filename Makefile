@@ -59,6 +59,12 @@ $(LOGIC_BENCH): $(LOGIC_SOURCES) benches/logic/main.cpp build/logic/vistap_bring
 		$(LOGIC_SOURCES) benches/logic/main.cpp $(CURDIR)/build/logic/vistap_bringup.o
 	cp build/logic/obj/vistap_bench $@
 
+# The model bench at the crossings of the supply and temperature ranges with typical, slow and fast
+# transistors, outside CI (about 130 CPU minutes); doc/crossings.md records the last run
+.PHONY: crossings
+crossings: setup logic-bench layout
+	$(PYTHON) benches/crossings.py
+
 # The logic bench and the reset bench, as signoff runs them
 logic: setup
 	$(PYTHON) benches/logic.py

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+"""The model bench at the crossings of the supply and temperature ranges with typical, slow and fast
+transistors, outside CI: one `signoff sim` for each process and supply pair, at -40 and 105 C, and a
+record of the training figures at every point.
+"""
+
+import argparse
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.dont_write_bytecode = True
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/vistap.toml"
+
+# (name, locked corner whose process, passives and HBT it takes, vdd, vcc), each run at both temperatures
+SUPPLIES = [
+    ("typical_low", "typical", 1.14, 2.375),
+    ("typical", "typical", 1.2, 2.5),
+    ("typical_high", "typical", 1.26, 2.625),
+    ("slow_low", "slow_hot", 1.14, 2.375),
+    ("slow_high", "slow_hot", 1.26, 2.625),
+    ("fast_low", "fast_cold", 1.14, 2.375),
+    ("fast_high", "fast_cold", 1.26, 2.625),
+]
+TEMPS = (-40, 105)
+# the points that are locked corners themselves
+LOCKED = {("slow_hot", -40.0, 1.14, 2.375): "slow_cold", ("slow_hot", 105.0, 1.14, 2.375): "slow_hot",
+          ("fast_cold", -40.0, 1.26, 2.625): "fast_cold"}
+
+# (figure, heading, format)
+COLUMNS = [
+    ("start_settle_worst_us", "worst of 48 starts (us)", "{:.2f}"),
+    ("start_bringup_failures", "shipped bring-ups failed", "{:.0f}"),
+    ("start_adapt_timeouts", "trainings cut off", "{:.0f}"),
+    ("settle_us", "settling at rotation 11, seed 1 (us)", "{:.2f}"),
+    ("adaptation_penalty_pct", "penalty (%)", "{:.1f}"),
+    ("clock_pattern_moves", "moves on 1010", "{:.0f}"),
+    ("k_32nds", "k", "{:.0f}"),
+]
+HEADER = re.compile(r"^\* (\S+) temp=(-?[0-9.]+) vcc=([0-9.]+) vdd=([0-9.]+)$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.eE+-]*)$")
+SETTLED_CODES = re.compile(r"^model: start states: codes DT adapted, IIR, TAU settled at: (.+)$")
+
+
+class CrossingsError(Exception):
+    pass
+
+
+def read_point(folder):
+    """(corner, temp, vdd, vcc) and the figures of one point's run folder."""
+    header = folder / "header.spice"
+    log = folder / "command.log"
+    for path in (header, log):
+        if not path.is_file():
+            raise CrossingsError(f"{path}: missing")
+    first = header.read_text().splitlines()[:1]
+    match = HEADER.match(first[0]) if first else None
+    if not match:
+        raise CrossingsError(f"{header}: the first line names no corner, temp, vcc and vdd")
+    corner, temp, vcc, vdd = match.group(1), float(match.group(2)), float(match.group(3)), float(match.group(4))
+    figures, codes = {}, None
+    for line in log.read_text().splitlines():
+        if figure := FIGURE.match(line.strip()):
+            figures[figure.group(1)] = float(figure.group(2))
+        elif settled := SETTLED_CODES.match(line.strip()):
+            codes = settled.group(1)
+    return (corner, temp, vdd, vcc), figures, codes
+
+
+def run_sims(out, jobs):
+    """One signoff sim for each supply pair; returns their exit statuses by name."""
+    def one(entry):
+        name, corner, vdd, vcc = entry
+        folder = out / name
+        command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder), "-j", str(len(TEMPS)),
+                   "--at", "temp=" + ",".join(str(temp) for temp in TEMPS), "--at", f"vdd={vdd}", "--at", f"vcc={vcc}"]
+        with open(out / f"{name}.log", "w") as log:
+            log.write(" ".join(command) + "\n")
+            log.flush()
+            return name, subprocess.run(command, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
+    with ThreadPoolExecutor(jobs) as pool:
+        return dict(pool.map(one, SUPPLIES))
+
+
+def collect(out):
+    """Every point's row; a point with no figures gives its reason in place of them."""
+    rows = []
+    for name, corner, vdd, vcc in SUPPLIES:
+        for temp in TEMPS:
+            where = (corner, float(temp), vdd, vcc)
+            folders = [folder for folder in sorted((out / name / "spec" / "model").glob("*"))
+                       if folder.is_dir() and (folder / "header.spice").is_file()]
+            found = None
+            for folder in folders:
+                point, figures, codes = read_point(folder)
+                if point == where:
+                    found = (folder, figures, codes)
+            if found is None:
+                rows.append((where, None, None, f"no run folder under {out / name}"))
+                continue
+            folder, figures, codes = found
+            missing = [figure for figure, _, _ in COLUMNS if figure not in figures]
+            if missing:
+                rows.append((where, None, None, f"printed no {', '.join(missing)}; see {folder / 'command.log'}"))
+            else:
+                rows.append((where, figures, codes, None))
+    return rows
+
+
+def table(rows, run):
+    lines = [
+        "# The model at the crossings",
+        "",
+        f"Generated by `make crossings` (benches/crossings.py); do not edit. {run}",
+        "",
+        "Each point runs the model bench: the characterisation, training from reset at rotation 11 and",
+        "seed 1, and the 48 starts (16 rotations, seeds 1 to 3), each trained and brought up with the",
+        "registers' reset values. A point takes the process, passives and HBT of the corner named.",
+        "",
+        "| corner | temp (C) | vdd (V) | vcc (V) | " + " | ".join(heading for _, heading, _ in COLUMNS)
+        + " | settled codes (DT adapted, IIR, TAU) |",
+        "|---" * (5 + len(COLUMNS)) + "|",
+    ]
+    for (corner, temp, vdd, vcc), figures, codes, reason in rows:
+        label = f"{corner} (locked as {LOCKED[(corner, temp, vdd, vcc)]})" if (corner, temp, vdd, vcc) in LOCKED else corner
+        cells = [label, f"{temp:g}", f"{vdd:g}", f"{vcc:g}"]
+        if figures is None:
+            cells += [f"not measured: {reason}"] + [""] * len(COLUMNS)
+        else:
+            cells += [form.format(figures[figure]) for figure, _, form in COLUMNS] + [codes or "not printed"]
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def commit_of():
+    done = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=12"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not done.stdout.strip():
+        raise CrossingsError("git describe failed: " + (done.stderr.strip() or "no output"))
+    return done.stdout.strip()
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "crossings")
+    parser.add_argument("--record", type=Path, default=ROOT / "doc" / "crossings.md")
+    parser.add_argument("--jobs", type=int, default=4, help="signoff sims at once, each with two points")
+    parser.add_argument("--collect-only", action="store_true", help="read the runs already in --out")
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs takes 1 or more")
+    try:
+        if args.collect_only:
+            if not args.out.is_dir():
+                raise CrossingsError(f"{args.out}: no such folder")
+            run = f"Runs read from {args.out}."
+        else:
+            commit = commit_of()
+            args.out.mkdir(parents=True, exist_ok=True)
+            statuses = run_sims(args.out, args.jobs)
+            run = f"Run on commit {commit}; the signoff sims exited with " + ", ".join(
+                f"{name} {status}" for name, status in statuses.items()) + " (1 where a row was missed)."
+        rows = collect(args.out)
+    except CrossingsError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 2
+    args.record.write_text(table(rows, run))
+    unmeasured = [row for row in rows if row[1] is None]
+    for where, _, _, reason in unmeasured:
+        print(f"crossings: not measured at {where}: {reason}", file=sys.stderr)
+    print(f"crossings: wrote {args.record} with {len(rows) - len(unmeasured)} of {len(rows)} points measured")
+    return 1 if unmeasured else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -19,9 +19,16 @@ $(VENV)/.done: requirements.txt
 lane: setup logic-bench layout
 	signoff sim signoff/vistap.toml lane --corner $(CORNER)
 
-# Characterisation and training on the model at one corner
+# Characterisation and training on the model at one corner. The corner's own temperature and
+# supplies are given, because the rows at the crossings would otherwise add their points there.
+MODEL_AT_typical := --at temp=27 --at vdd=1.2 --at vcc=2.5
+MODEL_AT_slow_hot := --at temp=105 --at vdd=1.14 --at vcc=2.375
+MODEL_AT_slow_cold := --at temp=-40 --at vdd=1.14 --at vcc=2.375
+MODEL_AT_fast_cold := --at temp=-40 --at vdd=1.26 --at vcc=2.625
+
 model: setup logic-bench layout
-	signoff sim signoff/vistap.toml model --corner $(CORNER)
+	$(if $(MODEL_AT_$(CORNER)),,$(error model: no corner named $(CORNER); typical, slow_hot, slow_cold or fast_cold))
+	signoff sim signoff/vistap.toml model --corner $(CORNER) $(MODEL_AT_$(CORNER))
 
 test: setup generated logic-bench
 	$(PYTHON) -m pytest -q tests
@@ -60,7 +67,7 @@ $(LOGIC_BENCH): $(LOGIC_SOURCES) benches/logic/main.cpp build/logic/vistap_bring
 	cp build/logic/obj/vistap_bench $@
 
 # The model bench at the crossings of the supply and temperature ranges with typical, slow and fast
-# transistors, outside CI (about 130 CPU minutes); doc/crossings.md records the last run
+# transistors, outside CI (about 120 CPU minutes); doc/crossings.md records the last run
 .PHONY: crossings
 crossings: setup logic-bench layout
 	$(PYTHON) benches/crossings.py

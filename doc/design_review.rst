@@ -298,3 +298,8 @@ The model's training was run from each of the 16 states that the dividers can st
      - high
      - Time constant read at d[n-7], steps back to the nearer code, IIR reset 12, adapt time-out 10 us.
      - Rows ``adaptation_settled_every_start`` and ``bringup_every_start``.
+   * - T2
+     - At 105 C with fast or typical devices the rules stepped in a cycle; bring-ups timed out.
+     - high
+     - Only time-constant steps clear the IIR step memory; DT reversals double its dead zone.
+     - Both rows at three crossings, and ``make crossings``.

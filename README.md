@@ -126,6 +126,10 @@ parameters characterised on the extracted dfe):
 | codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 5, 1, 16, 5, 59 | 25, 5, 1, 11, 7, 56 | 24, 6, 1, 13, 7, 58 | 9, 5, 2, 21, 6, 61 |  |
 | CPU time of the model bench | 8.4 min | 9.4 | 8.9 | 8.9 | 5 in the plan |
 
+At the three crossings that own rows hold, the worst settling of the 48 starts is 5.40 us at
+fast_hot_low, 5.30 us at fast_hot and 4.68 us at typical_hot_high, and every shipped bring-up
+reaches track (`make crossings` on commit 91c0e1e).
+
 The jitter tolerance is an estimate at a BER of 1e-12 from the worst sampling margin over ten
 10 MHz periods, with 1 ps of random jitter and 1 mV of latch noise, both assumed, as Gaussian
 tails; it gates nothing. The logic bench (eight cases, no corners) reported 0 failures, and the
@@ -275,7 +279,11 @@ jitter tolerance estimate at 10 MHz, all figures of the model. It then trains fr
 times, at each of the 16 word boundaries that the dividers' start states give (the model's
 +rotation) with the latch offsets drawn by seeds 1 to 3, and prints the worst settling. Each of
 those starts runs once more as shipped, with every register at its reset value, and the bench
-counts the bring-ups that end without reaching track.
+counts the bring-ups that end without reaching track. Own rows hold the same two figures at three
+crossings of the specification's ranges at 105 C, which the four corners leave out: fast_hot_low
+(fast_cold's transistors, passives and HBT at vdd 1.14 V and vcc 2.375 V), fast_hot (the same at
+1.26 V and 2.625 V) and typical_hot_high (typical at 1.26 V and 2.625 V). `make crossings` runs
+the model bench at fourteen points outside CI (about 120 CPU minutes) and writes doc/crossings.md.
 
 ## Logic
 
@@ -293,7 +301,7 @@ another reads the RTL in Verilator (lint), Icarus and Yosys (synthesis without l
 |---|---|---|
 | logic | the RTL, the C code and the model in Verilator, eight cases (no corners) | `failures`, `cases` (`logic_bench_failures`, `logic_bench_cases`) |
 | reset | the RTL in Icarus through both resets (no corners) | `unknown_bits`, `checked_bits` (`reset_unknown_outputs`, `reset_outputs_checked`) |
-| model | characterisation, then the logic and the model from reset, at every corner, and from each of the dividers' 16 start states with three latch offset samples | `settle_us`, `clock_pattern_moves`, `jtol_10mhz_uipp`, `adaptation_penalty_pct`, `start_settle_worst_us`, `start_bringup_failures` (`adaptation_settled`, `clock_pattern_frozen`, `jitter_tolerance`, `adaptation_settled_every_start`, `bringup_every_start`) |
+| model | characterisation, then the logic and the model from reset, at every corner and at three crossings, and from each of the dividers' 16 start states with three latch offset samples | `settle_us`, `clock_pattern_moves`, `jtol_10mhz_uipp`, `adaptation_penalty_pct`, `start_settle_worst_us`, `start_bringup_failures` (`adaptation_settled`, `clock_pattern_frozen`, `jitter_tolerance`, `adaptation_settled_every_start` and `bringup_every_start`, and the same with `_fast_hot_low`, `_fast_hot` and `_typical_hot_high` at those crossings) |
 | lane | as model, then the transistor lane with the codes found, and its outputs through the logic, at every corner | as described above (`prbs_*`, `eye_height`, `energy`, `model_eye_agreement`, `lane_lv_max`, `lane_logic_*`) |
 
 `make budget` prints the link budget from the typical model parameters (model/link_budget.py:
@@ -339,7 +347,10 @@ Besides the four corners, each block's shortest bench ran once at the crossings 
 specification's ranges allow (slow and cold at high supply, fast and hot at low supply, and
 passives against transistors). Everything held but the tap full scale, which falls to 141.6 to
 147.7 mVppd where the resistors are fast; doc/notes/crossed-corners.md has the runs, and the miss
-stands in `signoff/pending`.
+stands in `signoff/pending`. The model bench ran at fourteen points, each process at -40 and
+105 C with both supplies low and both high, and typical at both temperatures with nominal
+supplies (`make crossings`, doc/crossings.md). Every one of the 48 starts settled within 5.60 us
+at each point, and every shipped bring-up reached track.
 
 ## Layout of the project
 

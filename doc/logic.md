@@ -113,13 +113,23 @@ by far less, so the DT rule takes ADAPT.dead_zone as its dead zone and the other
 it. A step back against a rule's last step needs twice its dead zone and a sum larger than the
 one that made the last single step. A rule whose balance lies between two codes therefore
 settles on the nearer one instead of dithering, even where one LSB moves the sum by more than
-four dead zones, as the DT code does at fast_cold. A step of another rule moves a rule's balance,
-so it clears that rule's memory of its last step. Far from its balance (a sum past four dead
-zones) an amplitude rule steps two codes at a time, but a step back is always a single code,
-because two-code steps back and forth can straddle the balance for ever. The IIR amplitude
-resets to code 12, among the codes at which the slow corners settle (9 to 15 over the 16 start
-states and six offset samples), so that no corner climbs far from reset, and the time constant
-resets to TAUCODE 3.
+four dead zones, as the DT code does at fast_cold. A step of the time constant reshapes the tail
+and moves the IIR amplitude's balance, so it clears the IIR rule's memory of its last step. No
+other step clears a memory, because then every step of one rule lets the others step straight
+back across their balance, and the three rules can keep stepping in a cycle. Far from its
+balance (a sum past four dead zones) an amplitude rule steps two codes at a time, but a step back
+is always a single code, because two-code steps back and forth can straddle the balance for ever.
+
+Where one DT code spans several dead zones (fast transistors, and typical ones at 105 C), the
+scatter of the DT window sums can still carry the code back and forth across its balance for
+many windows. Each of the DT rule's first two reversals, a step against its own step before
+whatever the other rules did in between, therefore doubles its dead zone, to at most four times
+ADAPT.dead_zone. The raised dead zone holds until the next start, so in track the DT rule moves
+only for a larger change than in adapt.
+
+The IIR amplitude resets to code 12, among the codes at which the slow corners settle (9 to 15
+over the 16 start states and six offset samples), so that no corner climbs far from reset, and
+the time constant resets to TAUCODE 3.
 
 The time constant is read at d[n-7], 6.5 UI after its decision, where the IIR response at a
 fixed code grows with TAUCODE: on the typical model parameters committed as a test case, at IIR

@@ -51,7 +51,7 @@ RTL's address decode agree.
 | 0x24 | CDR_GAIN | integral | 11:8 | RW | 2 | left shift of the vote sum into the integrator |
 | 0x28 | ADAPT | window_log2 | 3:0 | RW | 5 | window of 2^window_log2 CK312 cycles |
 | 0x28 | ADAPT | min_transitions | 15:8 | RW | 32 | transitions of each class that a window needs to qualify |
-| 0x28 | ADAPT | dead_zone | 23:16 | RW | 64 | window sum that a DT step must exceed; the IIR and time-constant rules use half |
+| 0x28 | ADAPT | dead_zone | 23:16 | RW | 64 | window sum that a DT step must exceed, doubled at each of the DT rule's first two reversals; the IIR and time-constant rules use half |
 | 0x28 | ADAPT | settle_windows | 31:24 | RW | 8 | qualified windows without a step after which a rule has settled |
 | 0x2C | TIMEOUT_CLOCK | cycles | 31:0 | RW | 4096 | PCLK cycles that the clock check waits for CK312 |
 | 0x30 | TIMEOUT_CAL | cycles | 31:0 | RW | 1024 | CK312 cycles of the calibrate step |

@@ -38,8 +38,31 @@ resistors). Centring the range would leave at most a millivolt at either end. Th
 reference current set by a voltage across an rppd replica, which comes with the bandgap of the
 calibration block. Until then the miss stands in `signoff/pending`.
 
+## The model at the crossings
+
+The model bench (characterisation with the dfe extracted, training from reset, and the 48 starts
+of 16 rotations and seeds 1 to 3, each also brought up as shipped) ran at fourteen points: each
+of typical, slow and fast transistors (with the passives and HBT of typical, slow_hot and
+fast_cold) at -40 and 105 C with both supplies low (1.14 and 2.375 V) and both high (1.26 and
+2.625 V), and typical at -40 and 105 C with nominal supplies. Three of the points are locked
+corners. The run of `make crossings` on commit 91c0e1e (doc/crossings.md has every figure) gave:
+
+| Figure | Worst over the fourteen points | Where |
+|---|---|---|
+| settling, worst of the 48 starts | 5.60 us | typical, -40 C, nominal supplies |
+| shipped bring-ups that ended without track | 0 of 672 | |
+| settling at rotation 11, seed 1 | 4.68 us | slow, -40 C, high supplies |
+| adaptation penalty | 6.4 % | typical, 105 C, nominal supplies |
+| adapted code moves on a 1010 pattern | 0 | |
+
+Three of these points are also own rows of the model bench in CI (fast_hot_low, fast_hot and
+typical_hot_high). Before the adapter's mend, the same bench failed at five of the thirteen points
+it ran (all but typical at 105 C with nominal supplies): settling up to 21.23 us and up to 11
+shipped bring-ups in the adapt time-out (note on adaptation stepping in a cycle at 105 C).
+
 ## Not run
 
-The lane itself was not run at the crossings. A DC sweep of the dfe's HBT forward bias over 32
+The model was not run with a low vdd beside a high vcc, or the reverse, nor at 27 C away from the
+typical corner. The lane itself was not run at the crossings. A DC sweep of the dfe's HBT forward bias over 32
 overdriven states (the one behind doc/notes/taps-iir-pair-headroom.md) was started at
 slow_cold_high, but several of its states did not converge, so it gave no figure.

@@ -42,7 +42,9 @@ the first was mended. A fourth came with the mends.
 - A step back needs a sum larger than the one that made the last single step, so a rule settles
   on the nearer of the two codes around its balance. A step back is always a single code. A step
   of another rule clears a rule's memory of its last step, so a code that was left on one side of
-  a moved balance steps back past the plain dead zone (slow_hot penalty 6.0% again).
+  a moved balance steps back past the plain dead zone (slow_hot penalty 6.0% again). This
+  clearing later let the rules step in a cycle at 105 C, and now only a time-constant step
+  clears the IIR rule's memory (note on adaptation stepping in a cycle at 105 C).
 - The IIR amplitude starts at code 12 instead of 0. The slow corners settle at 9 to 15 and
   fast_cold at 19 to 23 (seeds 1 to 6), so the climb from reset is shorter. Before the fourth
   mend, over typical, slow_hot and fast_cold with seeds 1 to 6, the worst settling was 7.14 us

@@ -73,10 +73,10 @@ gives the supplies, bias lines, signal levels and timing plan.
 The lane's figures come from the transistor lane with the dfe block extracted from its layout and
 every other block from its schematic, and the training figures from the real-number model with
 parameters characterised on the same netlists at the same corner. All were printed by the CI run
-of 2026-12-21 (`bash .ci/run` on a clean clone of commit 49c1b23 with an empty HOME, 42.4 minutes
-and 215.2 CPU minutes on 8 cores with nothing else running), in the bench named in each table.
+of 2026-12-22 (`bash .ci/run` on a clean clone of commit 89dab16 with an empty HOME, 42.3 minutes
+and 218.8 CPU minutes on 8 cores with nothing else running), in the bench named in each table.
 Its `signoff run signoff/dfe.toml` ended SIGNOFF PASS. Its `signoff run signoff/vistap.toml`
-passed 41 of its 53 items, caught all three of its faults and ended SIGNOFF OPEN, with everything
+passed 47 of its 59 items, caught all three of its faults and ended SIGNOFF OPEN, with everything
 that failed listed in `signoff/pending`. CI aims at 30 minutes, and every bench that holds the
 dfe simulates its extraction. 26 of the specification's 38 binding rows are met, every one of
 the project's own rows, and the drawn block's own row.
@@ -90,15 +90,15 @@ model's, and the logic's come from the RTL in Icarus on the lane's recorded outp
 | PRBS7 errors at 10 Gb/s, in bits compared | 0, 288 | 0, 288 | 0, 288 | 0, 288 | 0 in at least 254 |
 | the logic's PRBS7 checker on the 64 outputs: errors, in bits checked | 0, 192 | 0, 192 | 0, 192 | 0, 192 | 0 in at least 128 |
 | the logic's phase detector: early and late votes, captures unlike the lane's reading | 146, 0, 0 | 146, 0, 0 | 146, 0, 0 | 146, 0, 0 | 0 unlike |
-| eye height at the data latch inputs | 166.5 mVppd | 153.4 | 177.8 | 175.1 | at least 50 |
-| model eye height, same bits and codes | 166.3 mVppd | 151.9 | 175.1 | 171.0 |  |
-| model eye against the lane's | 0.08 % | 0.92 | 1.53 | 2.30 | at most 20 |
-| edge decisions unlike the model's: at crossings, between equal bits, of compared | 79, 0, 316 | 78, 0, 316 | 78, 0, 316 | 73, 0, 316 |  |
-| energy, every supply and clock buffer | 12.91 pJ/bit | 11.70 | 11.42 | 14.37 | at most 14 at typical |
+| eye height at the data latch inputs | 167.4 mVppd | 153.4 | 182.6 | 174.5 | at least 50 |
+| model eye height, same bits and codes | 165.5 mVppd | 151.9 | 178.0 | 173.4 |  |
+| model eye against the lane's | 1.15 % | 0.92 | 2.53 | 0.62 | at most 20 |
+| edge decisions unlike the model's: at crossings, between equal bits, of compared | 79, 0, 316 | 78, 0, 316 | 78, 0, 316 | 83, 0, 316 |  |
+| energy, every supply and clock buffer | 12.90 pJ/bit | 11.70 | 11.43 | 14.37 | at most 14 at typical |
 | vcc and vdd current | 50.6, 2.1 mA | 48.4, 1.7 | 47.3, 1.5 | 53.3, 2.9 |  |
 | edge samples against their equal neighbours, wrong of checked | 0, 162 | 0, 162 | 0, 162 | 0, 162 |  |
 | pulse at the latch D input: main, first post-cursor | 188.0, 36.7 mV | 179.3, 34.3 | 202.8, 37.8 | 198.4, 43.7 |  |
-| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 5, 16, 5, 59 | 25, 5, 11, 7, 56 | 24, 6, 13, 7, 58 | 9, 5, 21, 6, 61 |  |
+| codes found by the logic: TCODE, DT, IIR, TAU, PI data | 16, 5, 15, 5, 59 | 25, 5, 11, 7, 56 | 24, 7, 12, 7, 58 | 9, 5, 21, 6, 62 |  |
 | k of the data-tap correction, in 1/32 | 7 | 11 | 12 | 5 |  |
 | first CML demultiplexer stage, worst setup and hold | 61.4, 34.7 ps | 73.5, 19.8 | 68.4, 26.7 | 50.1, 47.0 | 20 ps in the plan |
 | second stage, worst setup and hold | 219.3, 179.2 ps | 226.0, 171.6 | 219.7, 178.0 | 214.4, 184.6 | 20 ps in the plan |
@@ -106,7 +106,7 @@ model's, and the logic's come from the RTL in Icarus on the lane's recorded outp
 | 64 outputs change after CK312 falls | 234, 325 ps | 316, 389 | 316, 379 | 159, 343 |  |
 | a capture's last bit, latch decision to the CK312 edge that takes it | 2079 ps | 2354 | 2381 | 1890 |  |
 | highest voltage on an sg13_lv device, running | 1.251 V | 1.198 | 1.225 | 1.311 | at most 1.32 |
-| CPU time: characterisation, whole lane bench | 7.4, 17.3 min | 8.6, 20.2 | 7.9, 19.4 | 7.9, 20.1 | 4 and 15 in the plan |
+| CPU time: characterisation, whole lane bench | 6.8, 15.6 min | 8.4, 20.7 | 7.3, 17.4 | 7.2, 17.8 | 4 and 15 in the plan |
 
 A PI code is a sampling phase only against the bench's phase between clocks and data, which
 "Lane bench" below gives, so the PI codes in this table hold for that phase alone.
@@ -116,19 +116,20 @@ parameters characterised on the extracted dfe):
 
 | Figure | typical | slow_hot | slow_cold | fast_cold | Limit |
 |---|---|---|---|---|---|
-| settling from reset | 3.86 us | 3.76 | 4.27 | 4.68 | at most 10 |
-| settling from reset, worst of 48 starts (16 divider start states, seeds 1 to 3), and its start | 5.19 us (rotation 1, seed 1) | 5.81 (8, 3) | 5.71 (10, 2) | 6.32 (3, 2) | at most 10 (own row) |
+| settling from reset | 3.04 us | 3.76 | 4.07 | 4.37 | at most 10 |
+| settling from reset, worst of 48 starts (16 divider start states, seeds 1 to 3), and its start | 4.78 us (rotation 13, seed 3) | 5.09 (14, 2) | 5.50 (14, 3) | 5.09 (8, 1) | at most 10 (own row) |
 | shipped bring-ups of those 48 that end without track | 0 | 0 | 0 | 0 | 0 (own row) |
 | CDR lock from reset | 1.09 us | 1.09 | 1.09 | 0.89 | 3 in the plan |
 | adapted code moves on a 1010 clock pattern | 0 | 0 | 0 | 0 | 0 |
-| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.6 UIpp | 0.5 | 0.5 | 0.5 | at least 0.4 (stretch) |
-| adaptation penalty | 2.8 % | 6.0 | 4.9 | 3.0 | 10 in the plan |
-| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 5, 1, 16, 5, 59 | 25, 5, 1, 11, 7, 56 | 24, 6, 1, 13, 7, 58 | 9, 5, 2, 21, 6, 61 |  |
-| CPU time of the model bench | 8.4 min | 9.4 | 8.9 | 8.9 | 5 in the plan |
+| jitter tolerance at 10 MHz, estimate at 1e-12 | 0.5 UIpp | 0.5 | 0.5 | 0.6 | at least 0.4 (stretch) |
+| adaptation penalty | 2.8 % | 6.0 | 2.7 | 2.6 | 10 in the plan |
+| codes: TCODE, DT applied, DT adapted, IIR, TAU, PI data | 16, 5, 2, 15, 5, 59 | 25, 5, 1, 11, 7, 56 | 24, 7, 2, 12, 7, 58 | 9, 5, 2, 21, 6, 62 |  |
+| CPU time of the model bench | 7.4 min | 9.1 | 8.1 | 8.0 | 5 in the plan |
 
 At the three crossings that own rows hold, the worst settling of the 48 starts is 5.40 us at
 fast_hot_low, 5.30 us at fast_hot and 4.68 us at typical_hot_high, and every shipped bring-up
-reaches track (`make crossings` on commit 91c0e1e).
+reaches track (the same CI run, and `make crossings` on commit 91c0e1e). The model bench took 11.5,
+9.1 and 8.9 CPU minutes there.
 
 The jitter tolerance is an estimate at a BER of 1e-12 from the worst sampling margin over ten
 10 MHz periods, with 1 ps of random jitter and 1 mV of latch noise, both assumed, as Gaussian
@@ -136,9 +137,9 @@ tails; it gates nothing. The logic bench (eight cases, no corners) reported 0 fa
 reset bench 0 unknown bits of 231 checked. The model hands the logic its decisions in the lane's
 own output order with its word boundary at rotation 11, which puts a capture's last bit 2131 ps
 before the logic's clock edge at typical, near the lane's 2079; the first rows and the codes are
-of that start. Over the 48 starts the settled codes spread (IIR 13 to 18 at typical, 19 to 22 at
+of that start. Over the 48 starts the settled codes spread (IIR 13 to 18 at typical, 20 to 23 at
 fast_cold), because the IIR amplitude and its time constant trade against each other, and the
-median settling is 3.15 us at typical and 4.27 us at the other corners.
+median settling is 3.15 us at typical and 3.86 to 4.17 us at the other corners.
 
 Edge decisions of the lane and the model disagree only at crossings. With the codes found on the
 model, every edge sample of the transistor lane at a crossing votes early at every corner (146 of
@@ -170,8 +171,8 @@ dfe, the others on schematics; worst over the four unless a corner is named):
 The drawn dfe moved the DT loop by 5 to 10 ps (51.0, 77.9, 55.9 and 37.9 ps on the schematic),
 and slow_hot keeps 2.5 ps of its 90 (doc/design_review.rst, L5). Simulating the extraction (506
 MOS where the schematic has 75 instances, and 1655 coupling capacitors) took the characterisation
-from 3.5 to 3.9 CPU minutes to 7.4 to 8.6 in this run, and the lane bench from 13.6 to 16.1 to
-17.3 to 20.2, against the plan's 4 and 15; both stand in `signoff/pending`, and
+from 3.5 to 3.9 CPU minutes to 6.8 to 8.4 in this run, and the lane bench from 13.6 to 16.1 to
+15.6 to 20.7, against the plan's 4 and 15; both stand in `signoff/pending`, and
 doc/notes/lane-cpu-time.md has the measurements. The largest interpolator step at fast_cold sits on its limit (5.00 ps,
 met). The slow_hot hold margin of the first demultiplexer stage is 0.2 ps under the plan's 20 ps,
 and the miss stands in `signoff/pending`. The zero-code tap rows print a few tenths of a
@@ -179,7 +180,7 @@ millivolt, which the taps bench declares as printed so that signoff does not tak
 wrong unit.
 
 The eye at the typical corner is in `doc/plots/eye_typical.png` (drawn by benches/plot_eye.py, as
-`make eye-plot` does, from the typical lane run of the CI run of 49c1b23), the channel's loss and pulse
+`make eye-plot` does, from the typical lane run of the CI run of 89dab16), the channel's loss and pulse
 in `doc/plots/channel_loss.png`, and the dfe's layout in `doc/plots/dfe_layout.png`. The training
 trace in `doc/plots/training_typical.png` and the model's bathtub in
 `doc/plots/bathtub_typical.png` come from the committed typical parameters
@@ -200,7 +201,7 @@ kit's antenna deck in CI, and `make layout-plot` draws the plot above. In `signo
 the dfe has its layout key, so the taps, dt_loop and power_up decks and the characterisation,
 model and lane benches simulate its extraction, with every other block from its schematic.
 
-In the CI run of commit 49c1b23 the block (218 x 169 um) passed DRC, matched LVS and printed the
+In the CI run of commit 89dab16 the block (218 x 169 um) passed DRC, matched LVS and printed the
 DT tap at code 31 at 160.8, 162.8, 155.5 and 157.0 mVppd at typical, slow_hot, slow_cold and
 fast_cold (`dfe_dt_tap_full_scale`, 150 to 200), and the layout fault failed LVS:
 `signoff run signoff/dfe.toml` ended SIGNOFF PASS.

@@ -56,9 +56,11 @@ corners. The run of `make crossings` on commit 91c0e1e (doc/crossings.md has eve
 | adapted code moves on a 1010 pattern | 0 | |
 
 Three of these points are also own rows of the model bench in CI (fast_hot_low, fast_hot and
-typical_hot_high). Before the adapter's mend, the same bench failed at five of the thirteen points
-it ran (all but typical at 105 C with nominal supplies): settling up to 21.23 us and up to 11
-shipped bring-ups in the adapt time-out (note on adaptation stepping in a cycle at 105 C).
+typical_hot_high). Before the adapter's mend the same bench ran at nine of the points (the three
+corners, the three crossings of the rows, typical at 105 C with low supplies and at -40 C with
+nominal ones, and fast at -40 C with low supplies) and failed at five of them, with settling up to
+21.23 us and up to 11 shipped bring-ups in the adapt time-out (note on adaptation stepping in a
+cycle at 105 C).
 
 ## Not run
 

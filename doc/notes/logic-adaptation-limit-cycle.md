@@ -13,12 +13,11 @@ crossing as the row's corner and `at` keys, dfe extracted), the adapter of commi
 | typical_hot_low | typical | 1.14, 2.375 V | 105 C | 18.81 us | 1 |
 | typical_cold | typical | 1.2, 2.5 V | -40 C | 21.23 us (cut off) | 1 |
 
-The same run at typical with -40 C and either supply, at fast_cold's process with 1.14 V at -40 C,
-and at slow_hot's with 1.26 V at -40 C and at 105 C settled within 6.73 us with no failed
-bring-up. The offsets of the failing seeds are ordinary draws. The
-first three crossings are now own rows of the model bench (`adaptation_settled_every_start_*` and
-`bringup_every_start_*`), and `make crossings` runs the model bench at fourteen points (the note
-on crossed corners gives the figures).
+The same run at fast_cold's process with 1.14 V at -40 C settled within 6.73 us with no failed
+bring-up. No other crossing was run on that adapter. The offsets of the failing seeds are ordinary
+draws. The first three crossings are now own rows of the model bench
+(`adaptation_settled_every_start_*` and `bringup_every_start_*`), and `make crossings` runs the
+model bench at fourteen points (the note on crossed corners gives the figures).
 
 ## Cause
 
@@ -54,14 +53,21 @@ as the shipped bring-up. The penalty is the model bench's, at rotation 11 and se
 
 | Candidate | Worst settling | Shipped failures | Penalty at slow_hot, slow_cold |
 |---|---|---|---|
-| a3bf1c8 | 21.23 us, cut off | 45 (seeds 1 to 6) | 6.0, 4.9 % |
+| a3bf1c8, at the three crossings with seeds 1 to 6 | 21.23 us, cut off | 45 | 6.0, 4.9 % |
 | memory cleared only by the rules that drive a rule (DT by IIR and TAU steps, IIR by TAU steps) | 20.97 us (fast_hot_low, seed 7) | 9 (seeds 7 to 12) | 6.0, 4.9 % |
 | reversals double the dead zone of every rule | 6.63 us (seeds 1 to 6 at all seven, 7 to 12 at four) | 0 | 8.6, 9.2 % |
 | memory cleared only for IIR by TAU | 8.98 us (fast_hot_low, seed 10) | 0 | 6.0, 2.7 % |
 | that, and DT reversals double its dead zone (kept) | 6.42 us (fast_hot_low, seed 7) | 0 | 6.0, 2.7 % |
 
 Doubling the amplitude rules' dead zones left the IIR amplitude a code or two short of its balance
-at the slow corners, hence the higher penalty, so only the DT rule's dead zone grows. Over seeds 13
-to 24 at fast_hot_low and fast_hot the kept adapter settled within 7.14 us. At typical_hot_low,
-typical_cold and fast_cold with 1.14 V at -40 C, seeds 1 to 12 settled within 6.11 us, where
-a3bf1c8 left 21.23 us and 10 failed bring-ups.
+at the slow corners, hence the higher penalty, so only the DT rule's dead zone grows. Trained over
+seeds 1 to 24 at fast_hot_low and fast_hot (no shipped runs), the kept adapter settled within
+7.14 us. At typical_hot_low, typical_cold and fast_cold with 1.14 V at -40 C, seeds 1 to 12
+settled within 6.11 us, where a3bf1c8 left 21.23 us and 10 failed bring-ups.
+
+## Result
+
+In the CI run of commit 89dab16 the model bench's 48 starts settled within 4.78, 5.09, 5.50 and
+5.09 us at typical, slow_hot, slow_cold and fast_cold, and within 5.40, 5.30 and 4.68 us at
+fast_hot_low, fast_hot and typical_hot_high, with no failed bring-up. The adaptation penalty is
+2.8, 6.0, 2.7 and 2.6 % at the corners, and no code moved on the clock pattern.

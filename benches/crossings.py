@@ -14,6 +14,10 @@ from pathlib import Path
 sys.dont_write_bytecode = True
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from bench_runs import figures_of  # noqa: E402
+
 CONFIG = "signoff/vistap.toml"
 
 # (name, locked corner whose process, passives and HBT it takes, vdd, vcc), each run at both temperatures
@@ -42,7 +46,6 @@ COLUMNS = [
     ("k_32nds", "k", "{:.0f}"),
 ]
 HEADER = re.compile(r"^\* (\S+) temp=(-?[0-9.]+) vcc=([0-9.]+) vdd=([0-9.]+)$")
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (-?[0-9][0-9.eE+-]*)$")
 SETTLED_CODES = re.compile(r"^model: start states: codes DT adapted, IIR, TAU settled at: (.+)$")
 
 
@@ -62,13 +65,12 @@ def read_point(folder):
     if not match:
         raise CrossingsError(f"{header}: the first line names no corner, temp, vcc and vdd")
     corner, temp, vcc, vdd = match.group(1), float(match.group(2)), float(match.group(3)), float(match.group(4))
-    figures, codes = {}, None
-    for line in log.read_text().splitlines():
-        if figure := FIGURE.match(line.strip()):
-            figures[figure.group(1)] = float(figure.group(2))
-        elif settled := SETTLED_CODES.match(line.strip()):
+    text = log.read_text()
+    codes = None
+    for line in text.splitlines():
+        if settled := SETTLED_CODES.match(line.strip()):
             codes = settled.group(1)
-    return (corner, temp, vdd, vcc), figures, codes
+    return (corner, temp, vdd, vcc), figures_of(text), codes
 
 
 def run_sims(out, jobs):
@@ -90,15 +92,14 @@ def collect(out):
     """Every point's row; a point with no figures gives its reason in place of them."""
     rows = []
     for name, corner, vdd, vcc in SUPPLIES:
+        points = {}
+        for folder in sorted((out / name / "spec" / "model").glob("*")):
+            if folder.is_dir() and (folder / "header.spice").is_file():
+                point, figures, codes = read_point(folder)
+                points[point] = (folder, figures, codes)
         for temp in TEMPS:
             where = (corner, float(temp), vdd, vcc)
-            folders = [folder for folder in sorted((out / name / "spec" / "model").glob("*"))
-                       if folder.is_dir() and (folder / "header.spice").is_file()]
-            found = None
-            for folder in folders:
-                point, figures, codes = read_point(folder)
-                if point == where:
-                    found = (folder, figures, codes)
+            found = points.get(where)
             if found is None:
                 rows.append((where, None, None, f"no run folder under {out / name}"))
                 continue

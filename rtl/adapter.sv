@@ -324,7 +324,7 @@ module adapter #(
     // before, whatever the other rules did between) therefore doubles its dead zone, which stays
     // raised until the next start.
     logic [1:0]                    reversals;
-    logic                          own_up, own_stepped;
+    logic                          own_stepped;
     logic signed [LIMIT_WIDTH-1:0] held_wide;
 
     assign held_wide      = LIMIT_WIDTH'(held_sum);
@@ -368,7 +368,6 @@ module adapter #(
         last_down      <= 1'b0;
         last_size      <= '0;
         reversals      <= '0;
-        own_up         <= 1'b0;
         own_stepped    <= 1'b0;
       end else begin
         step_here <= move_up || move_down;
@@ -376,9 +375,8 @@ module adapter #(
           reversals   <= '0;
           own_stepped <= 1'b0;
         end else if (move_up || move_down) begin
-          own_up      <= move_up;
           own_stepped <= 1'b1;
-          if (own_stepped && own_up != move_up && reversals != REVERSALS_MAX)
+          if (own_stepped && back && reversals != REVERSALS_MAX)
             reversals <= reversals + 2'd1;
         end
         if (move_up || move_down) begin
